@@ -16,7 +16,7 @@ $(BUILD)/.setup: requirements.txt
 
 setup: $(BUILD)/.setup
 
-# the committed ip/zt_spiral.spice must equal this fresh build (pytest and signoff check it)
+# the committed ip/zt_spiral.spice must equal this fresh build (signoff checks it)
 spiral: $(BUILD)/.setup
 	@mkdir -p $(dir $(SPIRAL))
 	$(PYTHON) model/spiral.py --write $(SPIRAL)

@@ -33,10 +33,4 @@ xdummy vreg core_b tail vss sg13_lv_nmos w=20u l=0.13u ng=10     $ keeps the tai
 xpair_p outp outn source vss sg13_lv_nmos w=96u l=0.13u ng=48   $ near weak inversion for gm at the small tail current
 xpair_n outn outp source vss sg13_lv_nmos w=96u l=0.13u ng=48   $ same
 
-* estimated wire loads
-xwire_p outp vss cparasitic c=10f                                $ drain and cross-over routing
-xwire_n outn vss cparasitic c=10f                                $ same
-xwire_s source vss cparasitic c=5f                               $ common source
-xwire_t tail vss cparasitic c=5f                                 $ tail drain
-
 .ends zt_core

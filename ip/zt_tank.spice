@@ -3,8 +3,6 @@
 xcap_p outp node_p cap_cmim w=5.2u l=5.2u                $ 41 fF, bottom plate on the switch side
 xcap_n outn node_n cap_cmim w=5.2u l=5.2u                $ same
 xswitch node_p band node_n vss sg13_lv_nmos w=8u l=0.13u ng=4   $ 170 ohm on at 0.85 V of gate drive, unit q about 19 at 2.5 GHz
-xwire_p node_p vss cparasitic c=1f                       $ plate to switch routing
-xwire_n node_n vss cparasitic c=1f                       $ same
 .ends zt_tank_unit
 
 * off-node bias and switch gate drive, both on vreg
@@ -16,7 +14,7 @@ xdrive_p drive bias vreg vreg sg13_lv_pmos w=4u l=0.13u ng=2 $ bit 3 has about 1
 xdrive_n drive bias vss vss sg13_lv_nmos w=2u l=0.13u ng=1   $ same
 .ends zt_tank_bias
 
-.subckt zt_tank outp outn band0 band1 band2 band3 vctrl vreg vss
+.subckt zt_bank outp outn band0 band1 band2 band3 vreg vss
 
 * bank bias
 xbias0 band0 bias0 drive0 vreg vss zt_tank_bias
@@ -57,6 +55,12 @@ xbias_n2 plate_n2 bias2 vss rhigh w=2u l=17u b=0           $ same
 xbias_p3 plate_p3 bias3 vss rhigh w=4u l=17u b=0           $ 6.3 kOhm, same per unit
 xbias_n3 plate_n3 bias3 vss rhigh w=4u l=17u b=0           $ same
 
+.ends zt_bank
+
+.subckt zt_tank outp outn band0 band1 band2 band3 vctrl vreg vss
+
+xbank outp outn band0 band1 band2 band3 vreg vss zt_bank
+
 * varactor pair, ac coupled with the gates at ground and the well at vctrl
 xcouple_p gate_p outp cap_cmim w=44u l=44u                $ 2.9 pF, ten times the varactor at its largest
 xcouple_n gate_n outn cap_cmim w=44u l=44u                $ same
@@ -74,13 +78,5 @@ xgate_n gate_n vss vss rhigh w=0.5u l=11u b=0             $ same
 * the two caps are laid opposite ways so the bottom plates balance
 xfixed_a outp outn cap_cmim w=7.5u l=7.5u                   $ 86 fF across, 171 fF per side
 xfixed_b outn outp cap_cmim w=7.5u l=7.5u                   $ same
-
-* estimated wire loads
-xwire_p outp vss cparasitic c=15f                         $ bank and varactor bus
-xwire_n outn vss cparasitic c=15f                         $ same
-xplate_p outp vss cparasitic c=10f                        $ coupling cap bottom plate
-xplate_n outn vss cparasitic c=10f                        $ same
-xwire_gp gate_p vss cparasitic c=3f                       $ varactor gate routing
-xwire_gn gate_n vss cparasitic c=3f                       $ same
 
 .ends zt_tank

@@ -150,7 +150,3 @@ def test_garbled_interconnect_file_fails(tmp_path):
     with pytest.raises(spiral.KitError):
         spiral.read_stack(path)
 
-
-def test_committed_file_is_rebuilt(stack):
-    model = spiral.build(stack=stack, **spiral.TANK)
-    assert (ROOT / "ip" / "zt_spiral.spice").read_text() == spiral.netlist(model, "zt_spiral")
