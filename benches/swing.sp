@@ -52,9 +52,9 @@ print q_ratio_used
 altermod xtop.xosc.xtank.xvaractor:dsubw tlevc=1
 save xtop.outp xtop.outn
 save xtop.xosc.xcore.source xtop.xosc.xcore.tail xtop.xosc.xcore.tail_gate xtop.xosc.xcore.core_b
-save xtop.xosc.xcore.steer_gate xtop.vreg xtop.xosc.xtank.drive0 xtop.xosc.xtank.drive3
-save xtop.xosc.xtank.plate_p0 xtop.xosc.xtank.plate_n0 xtop.xosc.xtank.bias0
-save xtop.xosc.xtank.plate_p3 xtop.xosc.xtank.plate_n3 xtop.xosc.xtank.bias3
+save xtop.xosc.xcore.steer_gate xtop.vreg xtop.xosc.xtank.xbank.drive0 xtop.xosc.xtank.xbank.drive3
+save xtop.xosc.xtank.xbank.plate_p0 xtop.xosc.xtank.xbank.plate_n0 xtop.xosc.xtank.xbank.bias0
+save xtop.xosc.xtank.xbank.plate_p3 xtop.xosc.xtank.xbank.plate_n3 xtop.xosc.xtank.xbank.bias3
 tran 2p 240n 0 10p
 rusage
 
@@ -91,14 +91,14 @@ let vgs_dummy = abs(core_b - tail)
 let vgd_dummy = abs(core_b - vreg)
 let vds_max_v = 0
 let vg_max_v = 0
-let plate0_p = v(xtop.xosc.xtank.plate_p0)
-let plate0_n = v(xtop.xosc.xtank.plate_n0)
-let plate3_p = v(xtop.xosc.xtank.plate_p3)
-let plate3_n = v(xtop.xosc.xtank.plate_n3)
-let bias0 = v(xtop.xosc.xtank.bias0)
-let bias3 = v(xtop.xosc.xtank.bias3)
-let gate0 = v(xtop.xosc.xtank.drive0)
-let gate3 = v(xtop.xosc.xtank.drive3)
+let plate0_p = v(xtop.xosc.xtank.xbank.plate_p0)
+let plate0_n = v(xtop.xosc.xtank.xbank.plate_n0)
+let plate3_p = v(xtop.xosc.xtank.xbank.plate_p3)
+let plate3_n = v(xtop.xosc.xtank.xbank.plate_n3)
+let bias0 = v(xtop.xosc.xtank.xbank.bias0)
+let bias3 = v(xtop.xosc.xtank.xbank.bias3)
+let gate0 = v(xtop.xosc.xtank.xbank.drive0)
+let gate3 = v(xtop.xosc.xtank.xbank.drive3)
 let vds_switch0 = abs(plate0_p - plate0_n)
 let vds_switch3 = abs(plate3_p - plate3_n)
 let vds_pull0 = abs(plate0_p - bias0)
