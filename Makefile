@@ -5,10 +5,14 @@ SPIRAL := $(BUILD)/spiral/zt_spiral.spice
 RTL := rtl/zt_sync.sv rtl/zt_count.sv rtl/zt_search.sv
 VVP := $(BUILD)/rtl/zt_search.vvp
 CONFIG := signoff/zambra_tank.toml
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+KPEX := $(BUILD)/kpex/bin/kpex
+LAYOUT := $(BUILD)/layout/zt_osc.gds
+EXTRACTED := $(BUILD)/extracted/zt_osc.spice
 
-.PHONY: all setup spiral rtl calibrate bench check pytest signoff clean
+.PHONY: all setup spiral rtl layout plot calibrate bench check pytest signoff clean crossings
 
-all: spiral rtl
+all: spiral rtl layout
 
 $(BUILD)/.setup: requirements.txt
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -27,6 +31,25 @@ $(VVP): $(RTL)
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -s zt_search -o $@ $(RTL)
 
+# drawn core and its own extraction, capacitance only, with klayout-pex in a Python 3.13 environment
+layout: $(EXTRACTED)
+
+$(LAYOUT): layout/zt_osc.py layout/core.py layout/bank.py
+	@mkdir -p $(dir $@)
+	$(KLAYOUT) -r layout/zt_osc.py
+
+$(KPEX):
+	python3.13 -m venv $(BUILD)/kpex
+	$(BUILD)/kpex/bin/pip install --quiet klayout-pex==0.11.1
+
+$(EXTRACTED): $(LAYOUT) ip/zt_osc.spice layout/extract.py $(KPEX)
+	@mkdir -p $(dir $@)
+	$(PYTHON) layout/extract.py --gds $(LAYOUT) --schematic ip/zt_osc.spice --cell zt_osc --out $@ --kpex $(KPEX)
+
+# the committed plot of the drawn core
+plot: $(LAYOUT)
+	$(PYTHON_EXE) layout/plot.py $(LAYOUT) doc/zt_osc_layout.png 700
+
 # whole circuit calibrating at one corner
 calibrate: all
 	signoff sim $(CONFIG) calibrate --corner $(CORNER)
@@ -34,6 +57,16 @@ calibrate: all
 # one bench at one corner while designing, e.g. make bench BENCH=swing CORNER=ss_hot
 bench: all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# crossings outside the locked corners, run by hand
+# every group runs even when an earlier one misses a row, and the target fails at the end
+crossings: CROSSING_CORNERS := fast_hot_low,slow_mos_fast_passives,fast_mos_slow_passives
+crossings: all
+	status=0; \
+	signoff sim benches/crossings.toml regulator tank buffer prescaler --corner $(CROSSING_CORNERS) --samples 0 -j 3 --out $(BUILD)/crossings/short || status=1; \
+	signoff sim benches/crossings.toml bands swing --corner $(CROSSING_CORNERS) --samples 0 -j 3 --out $(BUILD)/crossings/bands_swing || status=1; \
+	signoff sim benches/crossings.toml startup --corner $(CROSSING_CORNERS) --at q_ratio=1.0 -j 3 --out $(BUILD)/crossings/startup || status=1; \
+	exit $$status
 
 pytest: all
 	$(PYTHON) -m pytest -q tests

@@ -2,8 +2,6 @@ zambra-tank band coverage over the bank codes and the varactor range
 
 .include ../ip/zt_regulator.spice
 .include ../ip/zt_spiral.spice
-.include ../ip/zt_core.spice
-.include ../ip/zt_tank.spice
 .include ../ip/zt_osc.spice
 .include ../ip/zt_buffer.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
@@ -77,7 +75,7 @@ let f_high = unitvec(16)*0
 * five cycles late in each 8 ns step, 4.5 ns after the code change
 alterparam control=0.2
 reset
-altermod xosc.xtank.xvaractor:dsubw tlevc=1
+altermod xosc.xvaractor:dsubw tlevc=1
 tran 5p 148n 0 10p
 rusage
 let vd = v(outp) - v(outn)
@@ -91,7 +89,7 @@ end
 
 alterparam control=1.0
 reset
-altermod xosc.xtank.xvaractor:dsubw tlevc=1
+altermod xosc.xvaractor:dsubw tlevc=1
 tran 5p 148n 0 10p
 rusage
 let vd = v(outp) - v(outn)

@@ -2,8 +2,6 @@ zambra-tank calibration with the search logic in the loop
 
 .include ../ip/zt_regulator.spice
 .include ../ip/zt_spiral.spice
-.include ../ip/zt_core.spice
-.include ../ip/zt_tank.spice
 .include ../ip/zt_osc.spice
 .include ../ip/zt_buffer.spice
 .include ../ip/zt_prescaler.spice
@@ -56,7 +54,7 @@ print q_ratio_used
 
 * the kit's well diode takes its junction potential below zero above about 52 C,
 * so its temperature update follows the model's own cta and tpb instead
-altermod xtop.xosc.xtank.xvaractor:dsubw tlevc=1
+altermod xtop.xosc.xvaractor:dsubw tlevc=1
 save xtop.outp xtop.outn band0 band1 band2 band3 done vdd_pin
 tran 2p 1.45u 0 10p
 rusage

@@ -25,12 +25,13 @@ xwdiv div 0 cparasitic c=15f
 
 .control
 set num_threads=1
-save v(ck) v(div) i(vdiv)
+save v(ck) v(div) i(vdiv) v(xdut.q1)
 let freq = vector(3)
 let freq[0] = 1.5e9
 let freq[1] = 2.5e9
 let freq[2] = 3.3e9
 let result = vector(3)
+let delay = vector(3)
 let idd = 0
 let hold = 0
 let first = 400
@@ -45,7 +46,18 @@ while run lt 3
   alter @vsrc[pulse] = [ 0 $&vsupply 0.5n 30p 30p $&width $&period ]
   tran 10p $&tstop
   rusage
-  linearize
+
+  * stage 1 delay, the slower of q1's last rise and fall from the clock edge before it,
+  * read from the simulator's own points before linearize
+  let thr = 0.5*vsupply
+  meas tran t_q1_rise when v(xdut.q1)=$&thr rise=last
+  meas tran t_q1_fall when v(xdut.q1)=$&thr fall=last
+  let t_from = t_q1_rise - 1/const.freq[run]
+  meas tran t_edge_before_rise when v(ck)=$&thr rise=1 td=$&t_from
+  let t_from = t_q1_fall - 1/const.freq[run]
+  meas tran t_edge_before_fall when v(ck)=$&thr rise=1 td=$&t_from
+  let const.delay[run] = max(t_q1_rise - t_edge_before_rise, t_q1_fall - t_edge_before_fall)*1e12
+  linearize v(ck) v(div) i(vdiv)
   let thr = 0.5*vsupply
   let ck_high = v(ck) gt thr
   let div_high = v(div) gt thr
@@ -86,8 +98,12 @@ end
 let div_ok_1g5 = const.result[0]
 let div_ok_2g5 = const.result[1]
 let div_ok_3g3 = const.result[2]
+let stage1_delay_1g5_ps = const.delay[0]
+let stage1_delay_2g5_ps = const.delay[1]
+let stage1_delay_3g3_ps = const.delay[2]
 let idd_ma = const.idd
 let reset_hold = const.hold
 print div_ok_1g5 div_ok_2g5 div_ok_3g3 idd_ma reset_hold
+print stage1_delay_1g5_ps stage1_delay_2g5_ps stage1_delay_3g3_ps
 .endc
 .end

@@ -2,8 +2,6 @@ zambra-tank regulator loop gain, rejection and settling with the oscillator as i
 
 .include ../ip/zt_regulator.spice
 .include ../ip/zt_spiral.spice
-.include ../ip/zt_core.spice
-.include ../ip/zt_tank.spice
 .include ../ip/zt_osc.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
@@ -52,7 +50,7 @@ print q_ratio_used
 
 * the kit's well diode takes its junction potential below zero above about 52 C,
 * so its temperature update follows the model's own cta and tpb instead
-altermod xosc.xtank.xvaractor:dsubw tlevc=1
+altermod xosc.xvaractor:dsubw tlevc=1
 save vreg vdd en xregulator.fb xregulator.fb_gate vsupply#branch
 
 op
@@ -152,11 +150,13 @@ rusage
 let enable_level = 0.5 * $supply_level
 meas tran t_enable when v(en)=$&enable_level rise=1
 meas tran vreg_v avg v(vreg) from=450n to=500n
+* error against 17/12 of vref, the divider's ratio
+let vreg_error_mv = (vreg_v - 17/12*0.6)*1e3
 let settle_error = abs(v(vreg) - vreg_v)
 let settle_band = 0.01 * vreg_v
 meas tran t_settled when settle_error=$&settle_band cross=last
 let settle_ns = (t_settled - t_enable) * 1e9
-print vreg_v settle_ns
+print vreg_v vreg_error_mv settle_ns
 set vreg_settled = "$&vreg_v"
 
 * dropout: 3 mA from the supply, swept down until vreg falls 1%

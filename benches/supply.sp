@@ -2,8 +2,6 @@ zambra-tank frequency against supply at the calibrated code
 
 .include ../ip/zt_regulator.spice
 .include ../ip/zt_spiral.spice
-.include ../ip/zt_core.spice
-.include ../ip/zt_tank.spice
 .include ../ip/zt_osc.spice
 .include ../ip/zt_buffer.spice
 .include ../ip/zt_prescaler.spice
@@ -50,7 +48,7 @@ print q_ratio_used
 
 * the kit's well diode takes its junction potential below zero above about 52 C,
 * so its temperature update follows the model's own cta and tpb instead
-altermod xtop.xosc.xtank.xvaractor:dsubw tlevc=1
+altermod xtop.xosc.xvaractor:dsubw tlevc=1
 save xtop.outp xtop.outn
 
 * run 1: the largest code still at or above 2.5 GHz, the code the search keeps

@@ -2,8 +2,6 @@ zambra-tank tank swing and device voltages at codes 0 and 15
 
 .include ../ip/zt_regulator.spice
 .include ../ip/zt_spiral.spice
-.include ../ip/zt_core.spice
-.include ../ip/zt_tank.spice
 .include ../ip/zt_osc.spice
 .include ../ip/zt_buffer.spice
 .include ../ip/zt_prescaler.spice
@@ -49,12 +47,12 @@ print q_ratio_used
 
 * the kit's well diode takes its junction potential below zero above about 52 C,
 * so its temperature update follows the model's own cta and tpb instead
-altermod xtop.xosc.xtank.xvaractor:dsubw tlevc=1
+altermod xtop.xosc.xvaractor:dsubw tlevc=1
 save xtop.outp xtop.outn
-save xtop.xosc.xcore.source xtop.xosc.xcore.tail xtop.xosc.xcore.tail_gate xtop.xosc.xcore.core_b
-save xtop.xosc.xcore.steer_gate xtop.vreg xtop.xosc.xtank.xbank.drive0 xtop.xosc.xtank.xbank.drive3
-save xtop.xosc.xtank.xbank.plate_p0 xtop.xosc.xtank.xbank.plate_n0 xtop.xosc.xtank.xbank.bias0
-save xtop.xosc.xtank.xbank.plate_p3 xtop.xosc.xtank.xbank.plate_n3 xtop.xosc.xtank.xbank.bias3
+save xtop.xosc.source xtop.xosc.tail xtop.xosc.tail_gate xtop.xosc.core_b
+save xtop.xosc.steer_gate xtop.vreg xtop.xosc.drive0 xtop.xosc.drive3
+save xtop.xosc.plate_p0 xtop.xosc.plate_n0 xtop.xosc.bias0
+save xtop.xosc.plate_p3a xtop.xosc.plate_n3a xtop.xosc.bias3
 tran 2p 240n 0 10p
 rusage
 
@@ -70,11 +68,11 @@ end
 * terminal voltages of the pair, tail, steering and bank switches
 let outp = v(xtop.outp)
 let outn = v(xtop.outn)
-let source = v(xtop.xosc.xcore.source)
-let tail = v(xtop.xosc.xcore.tail)
-let tail_gate = v(xtop.xosc.xcore.tail_gate)
-let core_b = v(xtop.xosc.xcore.core_b)
-let steer_gate = v(xtop.xosc.xcore.steer_gate)
+let source = v(xtop.xosc.source)
+let tail = v(xtop.xosc.tail)
+let tail_gate = v(xtop.xosc.tail_gate)
+let core_b = v(xtop.xosc.core_b)
+let steer_gate = v(xtop.xosc.steer_gate)
 let vreg = v(xtop.vreg)
 let vds_pair = abs(outp - source)
 let vds_pair_n = abs(outn - source)
@@ -91,14 +89,14 @@ let vgs_dummy = abs(core_b - tail)
 let vgd_dummy = abs(core_b - vreg)
 let vds_max_v = 0
 let vg_max_v = 0
-let plate0_p = v(xtop.xosc.xtank.xbank.plate_p0)
-let plate0_n = v(xtop.xosc.xtank.xbank.plate_n0)
-let plate3_p = v(xtop.xosc.xtank.xbank.plate_p3)
-let plate3_n = v(xtop.xosc.xtank.xbank.plate_n3)
-let bias0 = v(xtop.xosc.xtank.xbank.bias0)
-let bias3 = v(xtop.xosc.xtank.xbank.bias3)
-let gate0 = v(xtop.xosc.xtank.xbank.drive0)
-let gate3 = v(xtop.xosc.xtank.xbank.drive3)
+let plate0_p = v(xtop.xosc.plate_p0)
+let plate0_n = v(xtop.xosc.plate_n0)
+let plate3_p = v(xtop.xosc.plate_p3a)
+let plate3_n = v(xtop.xosc.plate_n3a)
+let bias0 = v(xtop.xosc.bias0)
+let bias3 = v(xtop.xosc.bias3)
+let gate0 = v(xtop.xosc.drive0)
+let gate3 = v(xtop.xosc.drive3)
 let vds_switch0 = abs(plate0_p - plate0_n)
 let vds_switch3 = abs(plate3_p - plate3_n)
 let vds_pull0 = abs(plate0_p - bias0)

@@ -1,12 +1,15 @@
-zambra-tank tank capacitance per side and varactor span
+zambra-tank tank capacitance per side and varactor span, core held off
 
-.include ../ip/zt_tank.spice
+.include ../ip/zt_osc.spice
+
 
 .param code_on=0 control=0.6
 
-* supplies
+* supplies, with the core's bias and tail held off
 vreg_pin vreg_pin 0 0.85
 rreg vreg_pin vreg 1
+ren en 0 1k
+ren_core en_core 0 1k
 vcontrol ctrl_pin 0 {control}
 rcontrol ctrl_pin vctrl 1k
 
@@ -22,7 +25,7 @@ vbias mid 0 0.85
 vdrive_p outp mid dc 0 ac 0.5
 vdrive_n outn mid dc 0 ac 0.5 180
 
-xtank outp outn band0 band1 band2 band3 vctrl vreg 0 zt_tank
+xosc vreg outp outn band0 band1 band2 band3 vctrl en en_core 0 zt_osc
 
 .control
 set num_threads=1
@@ -33,7 +36,7 @@ set num_threads=1
 alterparam code_on=0
 alterparam control=0.6
 reset
-altermod xtank.xvaractor:dsubw tlevc=1
+altermod xosc.xvaractor:dsubw tlevc=1
 ac lin 1 2.5e9 2.5e9
 rusage
 let c0 = imag(-i(vdrive_p)/0.5)/(2*pi*2.5e9)
@@ -41,7 +44,7 @@ set c0 = $&c0
 
 alterparam code_on=1
 reset
-altermod xtank.xvaractor:dsubw tlevc=1
+altermod xosc.xvaractor:dsubw tlevc=1
 ac lin 1 2.5e9 2.5e9
 rusage
 let c15 = imag(-i(vdrive_p)/0.5)/(2*pi*2.5e9)
@@ -50,7 +53,7 @@ set c15 = $&c15
 alterparam code_on=0
 alterparam control=0.2
 reset
-altermod xtank.xvaractor:dsubw tlevc=1
+altermod xosc.xvaractor:dsubw tlevc=1
 ac lin 1 2.5e9 2.5e9
 rusage
 let clow = imag(-i(vdrive_p)/0.5)/(2*pi*2.5e9)
@@ -58,7 +61,7 @@ set clow = $&clow
 
 alterparam control=1.0
 reset
-altermod xtank.xvaractor:dsubw tlevc=1
+altermod xosc.xvaractor:dsubw tlevc=1
 ac lin 1 2.5e9 2.5e9
 rusage
 let chigh = imag(-i(vdrive_p)/0.5)/(2*pi*2.5e9)

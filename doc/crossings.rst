@@ -1,0 +1,127 @@
+Crossings
+=========
+
+The locked corners move the transistors, the supply and the temperature together, with the resistors, MIM capacitors and HBTs at the matching extreme. Three crossings pair them otherwise. They are run by hand with ``make crossings`` and are not part of CI.
+
+======================  =======  ======  ===========  ===================
+crossing                process  supply  temperature  resistors, MIM, HBT
+======================  =======  ======  ===========  ===================
+fast_hot_low            ff       1.08 V  85 C         bcs
+slow_mos_fast_passives  ss       1.08 V  85 C         bcs
+fast_mos_slow_passives  ff       1.32 V  -40 C        wcs
+======================  =======  ======  ===========  ===================
+
+benches/crossings.toml includes signoff/zambra_tank.toml and adds these three corners, so every bench and row of the project runs there unchanged. Each block's shortest bench runs once at each crossing: regulator, tank, buffer and prescaler, then bands and swing at full and 70% spiral Q, then startup at full Q. The mismatch rows are left out with ``--samples 0``.
+
+Runs
+----
+
+Every figure on this page comes from ngspice on the schematic, with every block as transistors, the spirals from their model, estimated wire loads and no extracted layout. The runs were made on 25 December 2026 with the commands below. Runs A to C are the three groups of ``make crossings``. Run D is an earlier run of the band and swing benches that also held the band overlap's 8 mismatch samples, and gave the same figures as run B where both ran. Run E is the prescaler at the locked corners, for comparison.
+
+===  ===========================================================================================================================================================  =========
+run  command                                                                                                                                                      started
+===  ===========================================================================================================================================================  =========
+A    ``signoff sim benches/crossings.toml regulator tank buffer prescaler --corner fast_hot_low,slow_mos_fast_passives,fast_mos_slow_passives --samples 0 -j 3``  17:52 UTC
+B    ``signoff sim benches/crossings.toml bands swing --corner fast_hot_low,slow_mos_fast_passives,fast_mos_slow_passives --samples 0 -j 3``                      17:52 UTC
+C    ``signoff sim benches/crossings.toml startup --corner fast_hot_low,slow_mos_fast_passives,fast_mos_slow_passives --at q_ratio=1.0 -j 3``                     17:57 UTC
+D    ``signoff sim benches/crossings.toml bands swing --corner fast_hot_low,slow_mos_fast_passives,fast_mos_slow_passives -j 3``                                  17:20 UTC
+E    ``signoff sim signoff/zambra_tank.toml prescaler --samples 0 -j 3``                                                                                          17:42 UTC
+===  ===========================================================================================================================================================  =========
+
+Each figure is held to the row of signoff/zambra_tank.toml, or of the locked limits it includes, that names it. The prescaler's stage 1 delay has no row. It is printed so that mismatch and corners show in the divider, and can be read against the half period at 3.3 GHz (152 ps).
+
+fast_hot_low
+------------
+
+Fast transistors at the low supply and high temperature threaten the buffer and prescaler at low drive, the regulator's headroom and the band top. Every row is met. The regulator keeps 79 mV of dropout with 3 mA drawn (run A), which no row holds.
+
+======================================  ===  =========  ===========================================  =====  ===
+figure                                  Q    value      limit (row)                                  state  run
+======================================  ===  =========  ===========================================  =====  ===
+regulator.phase_margin_deg              1.0  75.4 deg   at least 45 deg (regulator_stability)        met    A
+regulator.settle_ns                     1.0  72.3 ns    at most 150 ns (regulator_settling)          met    A
+tank.tuning_units                            2.66       at least 1.75 (varactor_tuning)              met    A
+buffer.cin_shift_ff                          0.077 fF   at most 0.23 fF (buffer_supply_capacitance)  met    A
+prescaler.div_ok_3g3                         1          1 (prescaler_range)                          met    A
+prescaler.div_ok_1g5                         1          1 (prescaler_range_low)                      met    A
+prescaler.stage1_delay_3g3_ps                89.9 ps    none                                                A
+bands.band_low_ghz                      1.0  2.266 GHz  at most 2.30 GHz (band_low)                  met    B
+bands.band_low_ghz                      0.7  2.279 GHz  at most 2.30 GHz (band_low)                  met    B
+bands.band_high_ghz                     1.0  2.894 GHz  at least 2.70 GHz (band_high)                met    B
+bands.band_high_ghz                     0.7  2.911 GHz  at least 2.70 GHz (band_high)                met    B
+bands.overlap_mhz                       1.0  40.8 MHz   at least 0 (band_overlap)                    met    B
+bands.overlap_mhz                       0.7  42.5 MHz   at least 0 (band_overlap)                    met    B
+bands.overlap_mhz, lowest of 8 samples  1.0  40.5 MHz   at least 0 (band_overlap_mismatch)           met    D
+swing.swing_vpk                         1.0  1.025 V    at least 0.4 V (swing)                       met    B
+swing.swing_vpk                         0.7  0.831 V    at least 0.4 V (swing)                       met    B
+swing.vds_max_v                         1.0  1.303 V    at most 1.5 V (stress_drain_source)          met    B
+swing.vds_max_v                         0.7  1.132 V    at most 1.5 V (stress_drain_source)          met    B
+swing.vg_max_v                          1.0  1.472 V    at most 1.65 V (stress_gate)                 met    B
+swing.vg_max_v                          0.7  1.314 V    at most 1.65 V (stress_gate)                 met    B
+startup.startup_ns                      1.0  4.94 ns    at most 100 ns (startup)                     met    C
+startup.buffer_ready_ns                 1.0  2.72 ns    at most 100 ns (buffer_startup)              met    C
+======================================  ===  =========  ===========================================  =====  ===
+
+slow_mos_fast_passives
+----------------------
+
+Slow transistors at 85 C meet the passives at their bcs extreme, with low MIM capacitance. The band set moves up, and band_low is missed at both values of Q: code 15 at a vctrl of 0.2 V runs at 2.331 GHz with full Q and 2.334 GHz with 70% Q, against at most 2.30 GHz. The tank is unchanged, so this case is open. Every other row is met. The prescaler's stage 1 delay is the longest of the three crossings at 134.6 ps, close to the 136.1 ps it shows at the locked ss_hot corner (run E).
+
+======================================  ===  =========  ===========================================  ======  ===
+figure                                  Q    value      limit (row)                                  state   run
+======================================  ===  =========  ===========================================  ======  ===
+regulator.phase_margin_deg              1.0  77.8 deg   at least 45 deg (regulator_stability)        met     A
+regulator.settle_ns                     1.0  77.9 ns    at most 150 ns (regulator_settling)          met     A
+tank.tuning_units                            2.41       at least 1.75 (varactor_tuning)              met     A
+buffer.cin_shift_ff                          0.042 fF   at most 0.23 fF (buffer_supply_capacitance)  met     A
+prescaler.div_ok_3g3                         1          1 (prescaler_range)                          met     A
+prescaler.div_ok_1g5                         1          1 (prescaler_range_low)                      met     A
+prescaler.stage1_delay_3g3_ps                134.6 ps   none                                                 A
+bands.band_low_ghz                      1.0  2.331 GHz  at most 2.30 GHz (band_low)                  missed  B
+bands.band_low_ghz                      0.7  2.334 GHz  at most 2.30 GHz (band_low)                  missed  B
+bands.band_high_ghz                     1.0  2.975 GHz  at least 2.70 GHz (band_high)                met     B
+bands.band_high_ghz                     0.7  3.001 GHz  at least 2.70 GHz (band_high)                met     B
+bands.overlap_mhz                       1.0  38.0 MHz   at least 0 (band_overlap)                    met     B
+bands.overlap_mhz                       0.7  40.2 MHz   at least 0 (band_overlap)                    met     B
+bands.overlap_mhz, lowest of 8 samples  1.0  37.5 MHz   at least 0 (band_overlap_mismatch)           met     D
+swing.swing_vpk                         1.0  0.834 V    at least 0.4 V (swing)                       met     B
+swing.swing_vpk                         0.7  0.661 V    at least 0.4 V (swing)                       met     B
+swing.vds_max_v                         1.0  1.092 V    at most 1.5 V (stress_drain_source)          met     B
+swing.vds_max_v                         0.7  1.129 V    at most 1.5 V (stress_drain_source)          met     B
+swing.vg_max_v                          1.0  1.312 V    at most 1.65 V (stress_gate)                 met     B
+swing.vg_max_v                          0.7  1.263 V    at most 1.65 V (stress_gate)                 met     B
+startup.startup_ns                      1.0  6.35 ns    at most 100 ns (startup)                     met     C
+startup.buffer_ready_ns                 1.0  4.24 ns    at most 100 ns (buffer_startup)              met     C
+======================================  ===  =========  ===========================================  ======  ===
+
+fast_mos_slow_passives
+----------------------
+
+Fast transistors at the high supply and -40 C meet the passives at their wcs extreme, with high MIM capacitance. This threatens the band bottom and device stress at the largest swing. Every row is met. The drain-source stress of 1.365 V and the band top of 2.793 GHz are the closest to their limits of the three crossings.
+
+======================================  ===  =========  ===========================================  =====  ===
+figure                                  Q    value      limit (row)                                  state  run
+======================================  ===  =========  ===========================================  =====  ===
+regulator.phase_margin_deg              1.0  61.8 deg   at least 45 deg (regulator_stability)        met    A
+regulator.settle_ns                     1.0  77.7 ns    at most 150 ns (regulator_settling)          met    A
+tank.tuning_units                            2.32       at least 1.75 (varactor_tuning)              met    A
+buffer.cin_shift_ff                          0.133 fF   at most 0.23 fF (buffer_supply_capacitance)  met    A
+prescaler.div_ok_3g3                         1          1 (prescaler_range)                          met    A
+prescaler.div_ok_1g5                         1          1 (prescaler_range_low)                      met    A
+prescaler.stage1_delay_3g3_ps                61.3 ps    none                                                A
+bands.band_low_ghz                      1.0  2.152 GHz  at most 2.30 GHz (band_low)                  met    B
+bands.band_low_ghz                      0.7  2.170 GHz  at most 2.30 GHz (band_low)                  met    B
+bands.band_high_ghz                     1.0  2.793 GHz  at least 2.70 GHz (band_high)                met    B
+bands.band_high_ghz                     0.7  2.817 GHz  at least 2.70 GHz (band_high)                met    B
+bands.overlap_mhz                       1.0  33.7 MHz   at least 0 (band_overlap)                    met    B
+bands.overlap_mhz                       0.7  35.2 MHz   at least 0 (band_overlap)                    met    B
+bands.overlap_mhz, lowest of 8 samples  1.0  33.2 MHz   at least 0 (band_overlap_mismatch)           met    D
+swing.swing_vpk                         1.0  0.959 V    at least 0.4 V (swing)                       met    B
+swing.swing_vpk                         0.7  0.783 V    at least 0.4 V (swing)                       met    B
+swing.vds_max_v                         1.0  1.365 V    at most 1.5 V (stress_drain_source)          met    B
+swing.vds_max_v                         0.7  1.140 V    at most 1.5 V (stress_drain_source)          met    B
+swing.vg_max_v                          1.0  1.448 V    at most 1.65 V (stress_gate)                 met    B
+swing.vg_max_v                          0.7  1.352 V    at most 1.65 V (stress_gate)                 met    B
+startup.startup_ns                      1.0  6.08 ns    at most 100 ns (startup)                     met    C
+startup.buffer_ready_ns                 1.0  0.94 ns    at most 100 ns (buffer_startup)              met    C
+======================================  ===  =========  ===========================================  =====  ===

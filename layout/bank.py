@@ -1,0 +1,468 @@
+import os
+
+import klayout.db as db
+
+POLY = (5, 0)
+CONT = (6, 0)
+NWELL = (31, 0)
+M1 = (8, 0)
+V1 = (19, 0)
+M2 = (10, 0)
+V2 = (29, 0)
+M3 = (30, 0)
+V3 = (49, 0)
+M4 = (50, 0)
+V4 = (66, 0)
+M5 = (67, 0)
+TV1 = (125, 0)
+TM1 = (126, 0)
+
+PIN = 2
+TEXT = 25
+
+VIA_SIZE = 0.19
+VIA_PITCH = 0.48
+VIA_INSET = 0.06
+
+UNIT_PITCH = 18.8
+ROW_PITCH = 14.6
+LINE_PITCH = 0.6
+LINE_WIDTH = 0.3
+STUB_WIDTH = 0.3
+
+BITS = range(4)
+
+# common-centroid plan, row 0 at the bottom, "d" for the dummy unit
+PLAN = [
+    [2, 3, 3, 2],
+    [3, 0, 1, 3],
+    [3, 1, "d", 3],
+    [2, 3, 3, 2],
+]
+
+# the inner columns are mirrored so that neighbouring straps carry the same side
+ORIENTATION = [1, -1, -1, 1]
+
+# plate resistors lie along the unit below the caps, p above n
+RESISTOR_P = -1.6
+RESISTOR_N = -3.0
+DROP_TOP = -3.3
+CHANNEL_TOP = -3.4
+BAR_GAP = 3.0
+
+# drops from a unit to its channel, x as drawn for p on the left
+UNIT_DROPS = [(1.4, "drive"), (-1.04, "bias"), (8.78, "bias"), (-8.78, "bias")]
+DUMMY_DROPS = UNIT_DROPS + [(7.55, "vss")]
+PLATE_LABELS = {"p": -5.6, "n": 5.6}
+
+LEFT_JOINERS = ["drive0", "bias0", "drive1", "bias1", "vss"]
+RIGHT_JOINERS = ["drive2", "bias2", "drive3", "bias3", "vss"]
+BIAS_LINES = [f"drive{k}" for k in BITS] + [f"bias{k}" for k in BITS] + ["vss"] \
+    + [f"band{k}" for k in BITS] + ["vreg"]
+PROBES = [f"{net}{k}" for k in BITS for net in ("drive", "bias")]
+PORT_X = 52.75
+
+
+class Drawing:
+
+    def __init__(self, layout, cell):
+        self.layout = layout
+        self.cell = cell
+
+    def layer(self, spec):
+        return self.layout.layer(*spec)
+
+    def box(self, spec, x1, y1, x2, y2, cell=None):
+        target = cell or self.cell
+        target.shapes(self.layer(spec)).insert(
+            db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+    def text(self, spec, name, x, y):
+        self.cell.shapes(self.layer(spec)).insert(db.DText(name, x, y))
+
+    def vias(self, spec, x1, y1, x2, y2, size=VIA_SIZE, pitch=VIA_PITCH, inset=VIA_INSET, cell=None):
+        x1, x2 = min(x1, x2) + inset, max(x1, x2) - inset
+        y1, y2 = min(y1, y2) + inset, max(y1, y2) - inset
+        columns = max(1, int((x2 - x1 - size) / pitch + 1e-6) + 1)
+        rows = max(1, int((y2 - y1 - size) / pitch + 1e-6) + 1)
+        x0 = (x1 + x2) / 2 - ((columns - 1) * pitch + size) / 2
+        y0 = (y1 + y2) / 2 - ((rows - 1) * pitch + size) / 2
+        for column in range(columns):
+            for row in range(rows):
+                x = x0 + column * pitch
+                y = y0 + row * pitch
+                self.box(spec, x, y, x + size, y + size, cell)
+
+    def pcell(self, name, params, x=0.0, y=0.0, rotation=0, cell=None):
+        device = self.layout.create_cell(name, "SG13_dev", params)
+        if device is None:
+            raise RuntimeError(f"no PCell {name}")
+        (cell or self.cell).insert(db.DCellInstArray(
+            device.cell_index(), db.DTrans(rotation, False, db.DVector(x, y))))
+        return device
+
+    def stack(self, bottom, top, x1, y1, x2, y2, cell=None):
+        metals = [M1, M2, M3, M4, M5]
+        cuts = [V1, V2, V3, V4]
+        for index in range(metals.index(bottom), metals.index(top) + 1):
+            self.box(metals[index], x1, y1, x2, y2, cell)
+        for index in range(metals.index(bottom), metals.index(top)):
+            self.vias(cuts[index], x1, y1, x2, y2, cell=cell)
+
+
+def mos_fingers(params):
+    ng = int(params["ng"])
+    width = float(params["w"].rstrip("u")) / ng
+    return ng, width
+
+
+def draw_mos(drawing, cell, kind, params):
+    # gate, even strips and odd strips end on Metal2 pads right of the device
+    drawing.pcell(kind, params, cell=cell)
+    ng, height = mos_fingers(params)
+    right = 0.3 + ng * 0.51
+    strips = [0.07 + 0.51 * index for index in range(ng + 1)]
+
+    # gate fingers joined below the channel
+    drawing.box(POLY, -0.75, -0.5, 0.34 + 0.51 * (ng - 1) + 0.13, -0.15, cell)
+    drawing.box(CONT, -0.62, -0.41, -0.46, -0.25, cell)
+    drawing.box(M1, -0.9, -0.75, -0.35, -0.05, cell)
+
+    # even strips down, odd strips up
+    for index, x in enumerate(strips):
+        if index % 2 == 0:
+            drawing.box(M1, x, -0.95, x + 0.16, 0.0, cell)
+        else:
+            drawing.box(M1, x, height, x + 0.16, height + 0.95, cell)
+    drawing.box(M1, strips[0], -1.4, right + 0.85, -0.9, cell)
+    drawing.box(M1, strips[1], height + 0.9, right + 1.75, height + 1.4, cell)
+
+    terminals = {
+        "gate": (-0.625, -0.75 + 0.05),
+        "even": (right + 0.6, -1.4 + 0.05),
+        "odd": (right + 1.5, height + 0.9 + 0.05),
+    }
+    pads = {
+        "gate": (-0.625, -0.4),
+        "even": (right + 0.6, -1.15),
+        "odd": (right + 1.5, height + 1.15),
+    }
+    for x, y in pads.values():
+        drawing.vias(V1, x - 0.15, y - 0.15, x + 0.15, y + 0.15, inset=0.055, cell=cell)
+        drawing.box(M2, x - 0.15, y - 0.2, x + 0.15, y + 0.2, cell)
+    return pads, right + 1.75
+
+
+def draw_switch(drawing, layout, dummy):
+    cell = layout.create_cell("zt_bank_dummy_switch" if dummy else "zt_bank_switch")
+    drawing.pcell("nmos", {"w": "8u", "l": "0.13u", "ng": "4"}, cell=cell)
+    strips = [0.07 + 0.51 * index for index in range(5)]
+
+    drawing.box(POLY, -0.75, -0.5, 2.0, -0.15, cell)
+    drawing.box(CONT, -0.62, -0.41, -0.46, -0.25, cell)
+    drawing.box(M1, -0.9, -0.75, -0.35, -0.05, cell)
+    drawing.vias(V1, -0.775, -0.55, -0.475, -0.25, inset=0.055, cell=cell)
+
+    for index, x in enumerate(strips):
+        if index % 2 == 0:
+            drawing.box(M1, x, -0.95, x + 0.16, 0.0, cell)
+        else:
+            drawing.box(M1, x, 2.0, x + 0.16, 2.95, cell)
+    drawing.box(M1, 0.07, -1.9, 2.27, -0.9, cell)
+    drawing.box(M1, 0.07, 2.9, 2.27, 3.9, cell)
+    if dummy:
+        drawing.vias(V1, 0.07, -1.9, 2.27, -0.9, cell=cell)
+        drawing.vias(V1, 0.07, 2.9, 2.27, 3.9, cell=cell)
+    else:
+        drawing.stack(M1, M4, 0.07, -1.9, 2.27, -0.9, cell)
+        drawing.stack(M1, M4, 0.07, 2.9, 2.27, 3.9, cell)
+        drawing.vias(V4, 0.07, -1.9, 2.27, -0.9, cell=cell)
+        drawing.vias(V4, 0.07, 2.9, 2.27, 3.9, cell=cell)
+    return cell
+
+
+def draw_unit(drawing, layout, dummy):
+    # the switch is turned so that plate_p lands left and plate_n right, under the plates
+    cell = layout.create_cell("zt_bank_dummy" if dummy else "zt_bank_unit")
+    switch = draw_switch(drawing, layout, dummy)
+    cell.insert(db.DCellInstArray(switch.cell_index(), db.DTrans(1, False, db.DVector(1.0, 1.9))))
+
+    drawing.pcell("cmim", {"w": "5.2u", "l": "5.2u"}, -8.2, 0.0, cell=cell)
+    drawing.pcell("cmim", {"w": "5.2u", "l": "5.2u"}, 3.0, 0.0, cell=cell)
+
+    # gate pad at x 1.05 to 1.75, y 1.0 to 1.55 once rotated
+    drawing.box(M2, 1.25, 1.0, 1.55, 1.6, cell)
+
+    # pull-down left of the switch, gate on the drive pad, drain on the p strap
+    drawing.pcell("nmos", {"w": "0.5u", "l": "0.13u", "ng": "1"}, -1.7, 0.0, cell=cell)
+    drawing.box(POLY, -1.36, 0.6, -1.23, 1.0, cell)
+    drawing.box(POLY, -1.445, 0.98, -1.145, 1.28, cell)
+    drawing.box(CONT, -1.375, 1.05, -1.215, 1.21, cell)
+    drawing.box(M1, -1.445, 0.98, -1.145, 1.28, cell)
+    drawing.vias(V1, -1.445, 0.98, -1.145, 1.28, inset=0.055, cell=cell)
+    drawing.box(M2, -1.445, 0.98, 1.55, 1.28, cell)
+    drawing.box(M1, -2.0, 0.0, -1.47, 0.5, cell)
+    drawing.box(M1, -2.0, 0.0, -1.72, 2.2, cell)
+    drawing.box(M1, -1.19, -0.5, -0.89, 0.05, cell)
+    drawing.vias(V1, -1.19, -0.5, -0.89, -0.15, inset=0.055, cell=cell)
+
+    # plate resistors, turned to lie along x with the body from -8.5 to 8.5
+    for y in (RESISTOR_P, RESISTOR_N):
+        drawing.pcell("rhigh", {"w": "0.5u", "l": "17u", "b": "0"}, 8.5, y, rotation=1, cell=cell)
+    for x, y in ((-8.78, RESISTOR_P), (8.78, RESISTOR_P), (-8.78, RESISTOR_N)):
+        drawing.vias(V1, x - 0.15, y, x + 0.15, y + 0.5, inset=0.055, cell=cell)
+        drawing.box(M2, x - 0.15, y, x + 0.15, y + 0.5, cell)
+
+    # the n resistor's plate end steps in on Metal1 to clear the p resistor's drop
+    drawing.box(M1, 7.4, RESISTOR_N + 0.02, 8.91, RESISTOR_N + 0.48, cell)
+    drawing.vias(V1, 7.4, RESISTOR_N, 7.7, RESISTOR_N + 0.5, inset=0.055, cell=cell)
+
+    # drops to the channel below
+    drawing.box(M2, 1.25, DROP_TOP, 1.55, 1.0, cell)
+    drawing.box(M2, -1.19, DROP_TOP, -0.89, -0.15, cell)
+    drawing.box(M2, 8.63, DROP_TOP, 8.93, RESISTOR_P + 0.5, cell)
+    drawing.box(M2, -8.93, DROP_TOP, -8.63, RESISTOR_N + 0.5, cell)
+
+    if dummy:
+        # every terminal of the dummy ends on vss, and each cap has both plates on its own strap
+        drawing.box(M2, -8.93, RESISTOR_N, -8.63, RESISTOR_P + 0.5, cell)
+        drawing.box(M2, 7.4, DROP_TOP, 7.7, RESISTOR_N + 0.5, cell)
+        drawing.box(M2, -2.9, 1.0, 2.9, 4.17, cell)
+        for x1, x2 in ((-8.2, -3.0), (3.0, 8.2)):
+            drawing.box(M5, x1, -2.2, x2, 0.0, cell)
+            middle = (x1 + x2) / 2
+            for dx in (-0.42, 0.42):
+                drawing.box(TV1, middle + dx - 0.21, -1.6, middle + dx + 0.21, -1.18, cell)
+    else:
+        # plate ends up to the cap plates
+        drawing.box(M2, -8.93, RESISTOR_P, -8.63, -0.3, cell)
+        drawing.stack(M2, M5, -8.95, -1.0, -8.55, -0.3, cell)
+        drawing.box(M2, 7.4, RESISTOR_N, 7.7, -0.3, cell)
+        drawing.stack(M2, M5, 7.35, -1.0, 7.75, -0.3, cell)
+        drawing.box(M5, -2.9, 1.87, -1.9, 4.27, cell)
+        drawing.box(M5, 1.9, 1.87, 2.9, 4.27, cell)
+    return cell
+
+
+def place_lines(names, top):
+    return {name: (top - index * LINE_PITCH - LINE_WIDTH, top - index * LINE_PITCH)
+            for index, name in enumerate(names)}
+
+
+def draw_lines(drawing, lines, x1, x2):
+    for y1, y2 in lines.values():
+        drawing.box(M3, x1, y1, x2, y2)
+
+
+def drop(drawing, x, y_from, line, metal):
+    y1, y2 = line
+    half = STUB_WIDTH / 2
+    if metal == M2:
+        drawing.box(M2, x - half, min(y_from, y1), x + half, max(y_from, y2))
+        drawing.vias(V2, x - half, y1, x + half, y2, inset=0.055)
+    else:
+        drawing.box(M4, x - 0.25, min(y_from, y1), x + 0.25, max(y_from, y2))
+        drawing.vias(V3, x - 0.25, y1, x + 0.25, y2, inset=0.055)
+
+
+def place_mos(drawing, layout, cell, kind, params, x, y):
+    name = f"zt_bank_{kind}_{params['w']}_{params['ng']}".replace(".", "p")
+    device = layout.cell(name)
+    if device is None:
+        device = layout.create_cell(name)
+        pads, right = draw_mos(drawing, device, kind, params)
+        device_pads[name] = (pads, right)
+    pads, right = device_pads[name]
+    cell.insert(db.DCellInstArray(device.cell_index(), db.DTrans(db.DVector(x, y))))
+    return {terminal: (x + px, y + py) for terminal, (px, py) in pads.items()}, right
+
+
+device_pads = {}
+
+
+def channel_nets(row):
+    bits = sorted({bit for bit in row if bit != "d"})
+    return [f"{net}{k}" for k in bits for net in ("drive", "bias")] + ["vss"]
+
+
+def plate_names():
+    names = {}
+    for k in BITS:
+        places = [(row, column) for row in range(4) for column in range(4) if PLAN[row][column] == k]
+        for index, place in enumerate(places):
+            names[place] = "" if len(places) == 1 else "abcdefgh"[index]
+    return names
+
+
+def draw_bank(layout):
+    cell = layout.create_cell("zt_bank")
+    drawing = Drawing(layout, cell)
+    pins = {}
+
+    unit = draw_unit(drawing, layout, False)
+    dummy = draw_unit(drawing, layout, True)
+    suffixes = plate_names()
+
+    columns = [column * UNIT_PITCH for column in range(4)]
+    rows = [row * ROW_PITCH for row in range(4)]
+    left_edge = columns[0] - 8.8
+    right_edge = columns[-1] + 8.8
+
+    # joiner columns outside the array
+    left_x = [left_edge - 1.2 - 0.8 * index for index in range(len(LEFT_JOINERS))]
+    right_x = [right_edge + 1.2 + 0.8 * index for index in range(len(RIGHT_JOINERS))]
+    line_x1 = left_x[-1] - 0.5
+    line_x2 = right_x[-1] + 0.5
+
+    # units, their channels and substrate ties
+    channels = []
+    for row, y0 in enumerate(rows):
+        lines = place_lines(channel_nets(PLAN[row]), y0 + CHANNEL_TOP)
+        draw_lines(drawing, lines, line_x1, line_x2)
+        channels.append(lines)
+        y1, y2 = lines["vss"]
+        for column, x0 in enumerate(columns):
+            bit = PLAN[row][column]
+            sign = ORIENTATION[column]
+            target = dummy if bit == "d" else unit
+            mirror = db.DTrans.R0 if sign > 0 else db.DTrans.M90
+            cell.insert(db.DCellInstArray(target.cell_index(), db.DTrans(mirror, db.DVector(x0, y0))))
+
+            tie = (y1 + y2) / 2
+            drawing.pcell("ptap1", {"w": "1u", "l": "1u"}, x0 - 0.5, tie - 0.5)
+            drawing.stack(M1, M2, x0 - 0.42, tie - 0.42, x0 + 0.42, tie + 0.42)
+            drawing.vias(V2, x0 - 0.15, y1, x0 + 0.15, y2, inset=0.055)
+
+            drops = DUMMY_DROPS if bit == "d" else UNIT_DROPS
+            for x, net in drops:
+                name = "vss" if bit == "d" else f"{net}{bit}"
+                drop(drawing, x0 + sign * x, y0 + DROP_TOP, lines[name], M2)
+            if bit == "d":
+                continue
+            for side, x in PLATE_LABELS.items():
+                name = f"plate_{side}{bit}{suffixes[(row, column)]}"
+                drawing.text((M5[0], TEXT), name, x0 + sign * x, y0 - 0.3)
+
+    # tank top plates: p straps join above the array, n straps below it
+    strap_top = rows[-1] + 5.5 + BAR_GAP
+    strap_bottom = rows[0] - 0.3 - BAR_GAP
+    spans = {"p": (rows[0] - 0.3, strap_top + 4.0), "n": (strap_bottom - 4.0, rows[-1] + 5.5)}
+    sides = []
+    for x0, sign in zip(columns, ORIENTATION):
+        sides += [[x0 - 8.5, "p" if sign > 0 else "n"], [x0 + 8.5, "n" if sign > 0 else "p"]]
+    for left, right in zip(sides[1:-1:2], sides[2::2]):
+        if left[1] == right[1]:
+            drawing.box(TM1, left[0], spans[left[1]][0], right[0], spans[left[1]][1])
+        else:
+            # a p strap beside an n strap stops at its cap's edge to widen the gap
+            left[0] -= 0.3
+            right[0] += 0.3
+    for x0, (left, side), (right, other) in zip(columns, sides[0::2], sides[1::2]):
+        drawing.box(TM1, left, spans[side][0], x0 - 2.7, spans[side][1])
+        drawing.box(TM1, x0 + 2.7, spans[other][0], right, spans[other][1])
+    drawing.box(TM1, columns[0] - 8.5, strap_top, columns[-1] - 2.7, strap_top + 4.0)
+    drawing.box(TM1, columns[0] + 2.7, strap_bottom - 4.0, columns[-1] + 8.5, strap_bottom)
+
+    # tank pads at mid height on the outer columns
+    middle = (rows[0] + rows[-1] + 5.2) / 2
+    pad_left = (columns[0] - 8.5 - 7.0, middle - 3.5, columns[0] - 8.5, middle + 3.5)
+    pad_right = (columns[-1] + 8.5, middle - 3.5, columns[-1] + 8.5 + 7.0, middle + 3.5)
+    for name, (x1, y1, x2, y2) in (("outp", pad_left), ("outn", pad_right)):
+        drawing.box(TM1, x1, y1, x2, y2)
+        drawing.box((TM1[0], PIN), x1, y1, x2, y2)
+        drawing.text((TM1[0], PIN), name, (x1 + x2) / 2, (y1 + y2) / 2)
+        drawing.text((TM1[0], TEXT), name, (x1 + x2) / 2, (y1 + y2) / 2)
+        pins[name] = ((TM1[0], PIN), db.DBox(x1, y1, x2, y2))
+
+    # bias row between the array and the bias channel, reaching down on Metal2
+    channel_bottom = min(y1 for y1, _ in channels[0].values())
+    mos_base = channel_bottom - 1.0 - 3.4
+    bias_top = mos_base - 1.4 - 0.8
+    bias_lines = place_lines(BIAS_LINES, bias_top)
+    bias_bottom = bias_top - len(BIAS_LINES) * LINE_PITCH
+
+    # joiners from every array channel down to the bias channel
+    for xs, names in ((left_x, LEFT_JOINERS), (right_x, RIGHT_JOINERS)):
+        for x, name in zip(xs, names):
+            reached = [lines for lines in channels if name in lines]
+            drawing.box(M4, x - 0.2, bias_lines[name][0], x + 0.2, reached[-1][name][1])
+            for lines in reached + [bias_lines]:
+                y1, y2 = lines[name]
+                drawing.vias(V3, x - 0.2, y1, x + 0.2, y2, inset=0.055)
+
+    upper = []
+    for k in BITS:
+        upper.append(("ntap", None, None))
+        upper.append(("pmos", {"w": "2u", "l": "0.13u", "ng": "1"},
+                      {"gate": f"band{k}", "even": "vreg", "odd": f"bias{k}"}))
+        upper.append(("pmos", {"w": "4u", "l": "0.13u", "ng": "2"},
+                      {"gate": f"bias{k}", "even": "vreg", "odd": f"drive{k}"}))
+    upper.append(("ntap", None, None))
+    upper.append(("ptap", None, None))
+    for k in BITS:
+        upper.append(("nmos", {"w": "4u", "l": "0.13u", "ng": "2"},
+                      {"gate": f"band{k}", "even": "vss", "odd": f"bias{k}"}))
+        upper.append(("nmos", {"w": "2u", "l": "0.13u", "ng": "1"},
+                      {"gate": f"bias{k}", "even": "vss", "odd": f"drive{k}"}))
+        upper.append(("ptap", None, None))
+
+    x = line_x1 + 1.2
+    nwell_start = x - 0.4
+    nwell_end = None
+    for kind, params, nets in upper:
+        if kind in ("ntap", "ptap"):
+            if kind == "ptap" and nwell_end is None:
+                nwell_end = x - 0.5
+                x += 0.6
+            drawing.pcell(f"{kind}1", {"w": "1u", "l": "1u"}, x, mos_base + 0.5)
+            drawing.stack(M1, M2, x + 0.08, mos_base + 0.58, x + 0.92, mos_base + 1.42)
+            drop(drawing, x + 0.5, mos_base + 0.6, bias_lines["vss" if kind == "ptap" else "vreg"], M2)
+            x += 1.6
+            continue
+        x += 0.9
+        pads, right = place_mos(drawing, layout, cell, kind, params, x, mos_base)
+        for terminal, (px, py) in pads.items():
+            drop(drawing, px, py, bias_lines[nets[terminal]], M2)
+        x += right + 0.4
+    drawing.box(NWELL, nwell_start, mos_base - 0.31, nwell_end, mos_base + 2.0 + 0.31)
+    upper_right = x
+
+    # ports at the bottom edge
+    bottom = bias_bottom - 1.6
+    x = PORT_X
+    for name in [f"band{k}" for k in BITS] + ["vreg", "vss"]:
+        width = 1.0 if name in ("vreg", "vss") else 0.5
+        y1, y2 = bias_lines[name]
+        drawing.box(M4, x, bottom, x + width, y2)
+        drawing.vias(V3, x, y1, x + width, y2, inset=0.055)
+        drawing.stack(M2, M4, x, bottom, x + width, bottom + 1.0)
+        drawing.box((M2[0], PIN), x, bottom, x + width, bottom + 1.0)
+        drawing.text((M2[0], PIN), name, x + width / 2, bottom + 0.5)
+        drawing.text((M2[0], TEXT), name, x + width / 2, bottom + 0.5)
+        pins[name] = ((M2[0], PIN), db.DBox(x, bottom, x + width, bottom + 1.0))
+        x += width + 1.0
+    draw_lines(drawing, bias_lines, line_x1, max(line_x2, upper_right, x))
+
+    # probe labels on the bias channel
+    for name in PROBES:
+        y1, y2 = bias_lines[name]
+        drawing.text((M3[0], TEXT), name, line_x1 + 0.5, (y1 + y2) / 2)
+
+    return cell, pins
+
+
+def main():
+    layout = db.Layout()
+    layout.technology_name = "sg13g2"
+    layout.dbu = 0.001
+    cell, pins = draw_bank(layout)
+    box = cell.dbbox()
+    print(f"zt_bank {box.width():.2f} x {box.height():.2f} um, {box}")
+    for name, (spec, pin) in pins.items():
+        print(f"  {name:6s} {spec[0]}/{spec[1]} {pin}")
+    os.makedirs("build/layout", exist_ok=True)
+    layout.write("build/layout/zt_bank.gds")
+
+
+if __name__ == "__main__":
+    main()
