@@ -10,7 +10,7 @@ KPEX := $(BUILD)/kpex/bin/kpex
 LAYOUT := $(BUILD)/layout/zt_osc.gds
 EXTRACTED := $(BUILD)/extracted/zt_osc.spice
 
-.PHONY: all setup spiral rtl layout plot calibrate bench check pytest signoff clean crossings
+.PHONY: all setup spiral rtl gds layout plot calibrate bench check pytest signoff clean crossings
 
 all: spiral rtl layout
 
@@ -33,6 +33,8 @@ $(VVP): $(RTL)
 
 # drawn core and its own extraction, capacitance only, with klayout-pex in a Python 3.13 environment
 layout: $(EXTRACTED)
+
+gds: $(LAYOUT)
 
 $(LAYOUT): layout/zt_osc.py layout/core.py layout/bank.py
 	@mkdir -p $(dir $@)

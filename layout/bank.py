@@ -1,4 +1,5 @@
 import os
+from collections import defaultdict
 
 import klayout.db as db
 
@@ -55,10 +56,13 @@ UNIT_DROPS = [(1.4, "drive"), (-1.04, "bias"), (8.78, "bias"), (-8.78, "bias")]
 DUMMY_DROPS = UNIT_DROPS + [(7.55, "vss")]
 PLATE_LABELS = {"p": -5.6, "n": 5.6}
 
-LEFT_JOINERS = ["drive0", "bias0", "drive1", "bias1", "vss"]
-RIGHT_JOINERS = ["drive2", "bias2", "drive3", "bias3", "vss"]
-BIAS_LINES = [f"drive{k}" for k in BITS] + [f"bias{k}" for k in BITS] + ["vss"] \
-    + [f"band{k}" for k in BITS] + ["vreg"]
+# a bias node falls by 0.85 V as its bit turns on, and a drive line beside it would pull
+# the off switch gates below ground, so a vss line separates the drive and bias groups
+# vreg splits the drive lines of the bias channel into pairs that overlap little
+LEFT_JOINERS = ["drive0", "drive1", "vss", "bias0", "bias1"]
+RIGHT_JOINERS = ["drive2", "drive3", "vss", "bias2", "bias3"]
+BIAS_LINES = ["drive0", "drive2", "vreg", "drive3", "drive1", "vss"] + [f"bias{k}" for k in BITS] \
+    + [f"band{k}" for k in BITS]
 PROBES = [f"{net}{k}" for k in BITS for net in ("drive", "bias")]
 PORT_X = 52.75
 
@@ -249,9 +253,17 @@ def place_lines(names, top):
             for index, name in enumerate(names)}
 
 
-def draw_lines(drawing, lines, x1, x2):
-    for y1, y2 in lines.values():
-        drawing.box(M3, x1, y1, x2, y2)
+def draw_lines(drawing, lines, reach, x1, x2):
+    # signal lines stop at their last tap, vss and vreg run the full width as shields
+    for name, (y1, y2) in lines.items():
+        if name in ("vss", "vreg"):
+            drawing.box(M3, x1, y1, x2, y2)
+        else:
+            drawing.box(M3, min(reach[name]) - 0.2, y1, max(reach[name]) + 0.2, y2)
+
+
+def touch(reach, name, x, half=0.25):
+    reach[name] += [x - half, x + half]
 
 
 def drop(drawing, x, y_from, line, metal):
@@ -282,7 +294,7 @@ device_pads = {}
 
 def channel_nets(row):
     bits = sorted({bit for bit in row if bit != "d"})
-    return [f"{net}{k}" for k in bits for net in ("drive", "bias")] + ["vss"]
+    return [f"drive{k}" for k in bits] + ["vss"] + [f"bias{k}" for k in bits]
 
 
 def plate_names():
@@ -316,10 +328,12 @@ def draw_bank(layout):
 
     # units, their channels and substrate ties
     channels = []
+    reaches = []
     for row, y0 in enumerate(rows):
         lines = place_lines(channel_nets(PLAN[row]), y0 + CHANNEL_TOP)
-        draw_lines(drawing, lines, line_x1, line_x2)
+        reach = defaultdict(list)
         channels.append(lines)
+        reaches.append(reach)
         y1, y2 = lines["vss"]
         for column, x0 in enumerate(columns):
             bit = PLAN[row][column]
@@ -337,6 +351,7 @@ def draw_bank(layout):
             for x, net in drops:
                 name = "vss" if bit == "d" else f"{net}{bit}"
                 drop(drawing, x0 + sign * x, y0 + DROP_TOP, lines[name], M2)
+                touch(reach, name, x0 + sign * x)
             if bit == "d":
                 continue
             for side, x in PLATE_LABELS.items():
@@ -379,16 +394,18 @@ def draw_bank(layout):
     mos_base = channel_bottom - 1.0 - 3.4
     bias_top = mos_base - 1.4 - 0.8
     bias_lines = place_lines(BIAS_LINES, bias_top)
+    bias_reach = defaultdict(list)
     bias_bottom = bias_top - len(BIAS_LINES) * LINE_PITCH
 
     # joiners from every array channel down to the bias channel
     for xs, names in ((left_x, LEFT_JOINERS), (right_x, RIGHT_JOINERS)):
         for x, name in zip(xs, names):
-            reached = [lines for lines in channels if name in lines]
-            drawing.box(M4, x - 0.2, bias_lines[name][0], x + 0.2, reached[-1][name][1])
-            for lines in reached + [bias_lines]:
+            reached = [(lines, reach) for lines, reach in zip(channels, reaches) if name in lines]
+            drawing.box(M4, x - 0.2, bias_lines[name][0], x + 0.2, reached[-1][0][name][1])
+            for lines, reach in reached + [(bias_lines, bias_reach)]:
                 y1, y2 = lines[name]
                 drawing.vias(V3, x - 0.2, y1, x + 0.2, y2, inset=0.055)
+                touch(reach, name, x)
 
     upper = []
     for k in BITS:
@@ -423,6 +440,7 @@ def draw_bank(layout):
         pads, right = place_mos(drawing, layout, cell, kind, params, x, mos_base)
         for terminal, (px, py) in pads.items():
             drop(drawing, px, py, bias_lines[nets[terminal]], M2)
+            touch(bias_reach, nets[terminal], px)
         x += right + 0.4
     drawing.box(NWELL, nwell_start, mos_base - 0.31, nwell_end, mos_base + 2.0 + 0.31)
     upper_right = x
@@ -440,13 +458,16 @@ def draw_bank(layout):
         drawing.text((M2[0], PIN), name, x + width / 2, bottom + 0.5)
         drawing.text((M2[0], TEXT), name, x + width / 2, bottom + 0.5)
         pins[name] = ((M2[0], PIN), db.DBox(x, bottom, x + width, bottom + 1.0))
+        touch(bias_reach, name, x + width / 2, width / 2)
         x += width + 1.0
-    draw_lines(drawing, bias_lines, line_x1, max(line_x2, upper_right, x))
+    for lines, reach in zip(channels, reaches):
+        draw_lines(drawing, lines, reach, line_x1, line_x2)
+    draw_lines(drawing, bias_lines, bias_reach, line_x1, max(line_x2, upper_right, x))
 
     # probe labels on the bias channel
     for name in PROBES:
         y1, y2 = bias_lines[name]
-        drawing.text((M3[0], TEXT), name, line_x1 + 0.5, (y1 + y2) / 2)
+        drawing.text((M3[0], TEXT), name, min(bias_reach[name]) + 0.05, (y1 + y2) / 2)
 
     return cell, pins
 
