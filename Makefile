@@ -73,8 +73,10 @@ crossings: all
 pytest: all
 	$(PYTHON) -m pytest -q tests
 
+# every configuration in signoff/, whole
 signoff: all
 	signoff run $(CONFIG)
+	signoff run signoff/zt_osc.toml
 
 check: pytest signoff
 	@cat signoff/pending

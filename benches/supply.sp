@@ -77,18 +77,19 @@ alter @vband1[pulse] = [ $&bit1 $&bit1 0 50p 50p 1n 2n ]
 alter @vband2[pulse] = [ $&bit2 $&bit2 0 50p 50p 1n 2n ]
 alter @vband3[pulse] = [ $&bit3 $&bit3 0 50p 50p 1n 2n ]
 
-* run 2: held code, supply 1.08 to 1.32 V in 60 mV steps of 100 ns, after 100 ns more at 1.08 V:
+* run 2: held code, supply 1.08 to 1.32 V in 60 mV steps of 80 ns, each read over its last 40 ns,
+* after 100 ns more at 1.08 V:
 * over the first 80 ns after en_core the regulator and the tail are still settling from the core's
 * start and the frequency reads 0.9 MHz low at a fixed supply
-alter @vsupply[pwl] = [ 0 1.08 180n 1.08 200n 1.14 280n 1.14 300n 1.20 380n 1.20 400n 1.26 480n 1.26 500n 1.32 1u 1.32 ]
-tran 2p 585n 0 10p
+alter @vsupply[pwl] = [ 0 1.08 180n 1.08 190n 1.14 260n 1.14 270n 1.20 340n 1.20 350n 1.26 420n 1.26 430n 1.32 1u 1.32 ]
+tran 2p 505n 0 10p
 rusage
 let vdiff = v(xtop.outp) - v(xtop.outn)
 let f_low = 1e12
 let f_high = 0
 let level = 0
 while level < 5
-  let t_from = 140n + level * 100n
+  let t_from = 140n + level * 80n
   meas tran t_a when vdiff=0 rise=1 td=$&t_from
   meas tran t_b when vdiff=0 rise=101 td=$&t_from
   let f_level = 100 / (t_b - t_a)

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Cases R1 to R10 are the findings of the design review of the plan, worked out on the kit's data before any circuit was drawn. Cases C1 to C3 come from a second reading of the plan and the specification, in which nothing was simulated; each was then checked here with the shortest bench that shows it, as the last column says. The fixes are in the design, and every serious case has a bench figure or a row that covers it, or stands on the pending list while its part is not built.
+Cases R1 to R10 are the findings of the design review of the plan, worked out on the kit's data before any circuit was drawn. Cases C1 to C3 come from a second reading of the plan and the specification, in which nothing was simulated; each was then checked here with the shortest bench that shows it, as the last column says. Cases D1 to D6 come from a review of the first landing on the schematic, and L1 to L5 from a reading of the plan for drawing and extracting zt_osc. Case X1 was found by the crossing runs. The fixes are in the design, and every serious case has a bench figure or a row that covers it, or stands on the pending list while its part is not built.
 
 .. list-table::
    :header-rows: 1
@@ -65,8 +65,8 @@ Cases R1 to R10 are the findings of the design review of the plan, worked out on
    * - C1
      - The calibration and swing rows are held on the extracted core, but the decks simulate the schematic of zt_osc. A wiring loss that takes the swing from 0.42 to 0.38 V at ss_hot with 70% Q would pass on the schematic.
      - serious
-     - Once zt_osc is drawn, the calibrate and swing decks include its extracted netlist at every corner and both values of Q, fail when it is missing, and label their figures as extracted.
-     - not built yet (layout), listed as pending
+     - zt_osc is drawn, and every whole-circuit deck simulates its own extraction at every corner and both values of Q. A missing netlist, probe or altermod target voids the run. The wiring-loss half of the case is not covered by the extraction, which is capacitance only (see L5).
+     - the zt_osc cell's layout and extracted keys in signoff/zambra_tank.toml; calibrated_frequency, swing and the stress rows
    * - C2
      - The device voltage limits are printed but no row holds them. Raising the tail to rescue the ss_hot swing can overstress the core at ff_cold while every row stays green.
      - serious
@@ -77,3 +77,96 @@ Cases R1 to R10 are the findings of the design review of the plan, worked out on
      - serious
      - The supply bench finds the code that the search aims for at the corner (the largest code at or above 2.5 GHz), holds it, and runs 1.08, 1.14, 1.20, 1.26 and 1.32 V, printing the highest frequency minus the lowest.
      - supply bench and supply_shift rows. On the first cut's schematic at tt the five levels read 2.51135, 2.51161, 2.51122, 2.51095 and 2.51071 GHz at code 6, with the highest at 1.14 V, so the end points alone would have printed 0.64 MHz against 0.90 MHz. The five levels then showed the supply reaching the tail and the bank switches (see the design failures), and after those fixes the whole signoff run on the schematic reads at most 0.19 MHz (ss_hot, 70% Q)
+   * - D1
+     - function_tt named no q_ratio, so CI ran the typical calibration twice, once for it and once for calibrated_frequency at q_ratio 1.0 (about 7 CPU minutes).
+     - minor
+     - The locked function_tt now names q_ratio 1.0 and shares that run.
+     - the run folders of signoff run (eight calibration runs)
+   * - D2
+     - A pytest case compared the committed spiral netlist with a fresh build, which signoff's rebuilt check already does.
+     - minor
+     - The case was removed.
+     - signoff's rebuilt check
+   * - D3
+     - The specification asks for an own script that measures LU.b and the wide-metal spacing, but both are rules of the kit's main KLayout deck, which signoff's drc runs, and the project writes no check that the sign-off makes.
+     - minor
+     - No own script is written. The README says so, and names the rules that zt_osc's drc log shows executed.
+     - zt_osc's drc log
+   * - D4
+     - A 32-cycle window holds 63 or 64 prescaled edges of a 2.4876 GHz clock depending on its phase, so the search can keep a code just below 2.5 GHz.
+     - minor
+     - None needed. This is the design's resolution (one count 1.56%, one band step about 1.5%), and the README states it beside the calibration figures.
+     - calibrate bench (code, freq_ghz)
+   * - D5
+     - zt_osc holds 423 gate fingers. An extracted netlist with one device a finger would make every whole-circuit run 2 to 3 times slower.
+     - serious
+     - layout/extract.py joins parallel fingers into one device with the summed width, finger count and junction areas, and splits a joined group again where the schematic holds several equal devices on the same nets. The extraction holds exactly the schematic's transistors (60 since the bank units carry their own plate bias, see the design failures).
+     - tests/test_extract.py (a two-finger cell comes out as one device of summed width; two schematic switches stay two); the README's CPU figures
+   * - D6
+     - The amplitude window is narrow: 0.488 V at ss_hot with 70% Q and code 15 against 0.4 V, and 1.507 V of gate stress at ff_cold with full Q against 1.65 V. Extraction lowers the swing.
+     - serious
+     - On the extracted core the swing at ss_hot with 70% Q is unchanged at 0.488 V. The gate stress first read 1.774 V at ff_cold, from a switching transient (see the design failures), and reads 1.547 V after the bank's drive lines were moved away from its bias lines. The drain-source stress at ff_cold with full Q reads 1.487 V against 1.5 V, so the window is still narrow there and an amplitude loop stays the next step.
+     - swing, stress_drain_source and stress_gate rows on the extracted core
+   * - L1
+     - Every whole-circuit deck alters the varactor's well diode by its instance path, and the swing bench reads 13 inner nets of the core. The extracted netlist is flat, so paths into the schematic's hierarchy would not exist there.
+     - serious
+     - zt_osc's schematic is now one flat cell, so every probed net (source, tail, tail_gate, core_b, steer_gate, drive0, drive3, bias0, bias3, plate_p0, plate_n0, plate_p3a, plate_n3a) and the varactor (xvaractor) sit at its top level. The layout labels each of them, and the extraction step gives the one SVaricap its schematic name, so the same paths exist in both views. The temperature fix on the varactor's well diode is kept.
+     - the extracted runs themselves, which void on a missing name
+   * - L2
+     - The own extraction's port order was expected to differ from the schematic's and to misplace every pin.
+     - none (wrong)
+     - No fix. signoff maps the given netlist's ports to the schematic's by name before it compares or simulates, and the extraction step writes the schematic's port order as well.
+     - not applicable
+   * - L3
+     - As D5, and the CPU budget: clean clones took 131 to 189 CPU minutes, and the layout adds DRC, two extractions and the drawn core's own runs.
+     - serious
+     - As D5. The startup bench runs 130 ns a code instead of 200 ns, and CI makes 8 calibration runs instead of 9.
+     - the README's bench table and the CI log
+   * - L4
+     - 40 cparasitic wire loads sat inside the subcircuits that LVS of zt_osc compares, each a device with no layout.
+     - serious
+     - The loads are gone from the core's schematic. The tank bench now holds the extracted zt_osc with the core held off, so no bench keeps a child of zt_osc on the schematic.
+     - LVS of zt_osc
+   * - L5
+     - Extraction is capacitance only, so a wiring loss in the tank's paths is not in any extracted run.
+     - serious
+     - The tank's paths are drawn wide. Their series resistance, from drawn width and length and the kit's sheet resistance, is small against the spirals and the switches, as the table below shows. Extraction does not cover it, and no run includes it.
+     - not covered by a run; the table below is an estimate
+   * - X1
+     - At slow_mos_fast_passives (ss, 1.08 V, 85 C, low MIM capacitance) the schematic of the first cut's tank missed band_low: 2.331 GHz with full Q and 2.334 GHz with 70% Q, against at most 2.30 GHz.
+     - serious
+     - The tank was re-centred on the extracted core (see the design failures), and the crossing runs were made again on it.
+     - crossing runs on the extracted core (doc/crossings.rst)
+
+Series resistance of the tank paths
+-----------------------------------
+
+The resistances below are estimates from the drawn widths and lengths in layout/zt_osc.py, layout/core.py and layout/bank.py with the kit's typical sheet resistance (TopMetal2 11, TopMetal1 18 and Metal3 88 mOhm/sq). They are not extracted and no simulation includes them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 25 35
+
+   * - Path
+     - Drawn
+     - Series resistance
+   * - TopMetal2 bus, spiral port to the pair's pad
+     - 8 um wide, 179 um
+     - 0.25 Ohm
+   * - TopMetal2 jog onto the pair's pad
+     - 8 um wide, 32 um
+     - 0.04 Ohm
+   * - pair drain bars, fed at one end
+     - Metal3, 2 um wide, about 55 um
+     - about 0.8 Ohm (a third of the bar's 2.4 Ohm)
+   * - bank, pad to the farthest unit
+     - TopMetal1 spine 4 um wide and column strap 5.8 um wide, about 135 um together
+     - about 0.5 Ohm
+   * - spiral, for comparison
+     - model, Q 13.9 at 2.5 GHz
+     - 3.7 Ohm series at 2.5 GHz
+   * - bank switch, for comparison
+     - 8 um, on
+     - 170 Ohm per unit
+
+The bus and the pair's bars carry the current of the pair's own capacitance, about a quarter of the tank's, so they add roughly a tenth to the spiral's loss. As a bound, a swing run on the extracted core at ss_hot with the spirals' Q at 63% (70% less a further tenth, ``signoff sim signoff/zambra_tank.toml swing --corner ss_hot --at q_ratio=0.63``) read 0.443 V at code 15 against the 0.4 V row. This bound lumps the wiring loss into the spirals, so it is an estimate, not a run of the drawn wiring.

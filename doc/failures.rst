@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry is a failure met while the design was built, with its cause and the fix that was made. No layout is drawn yet, so every figure below comes from ngspice on the schematic.
+Each entry is a failure met while the design was built, with its cause and the fix that was made. Figures come from ngspice on the schematic unless an entry says that they come from the extracted core (zt_osc drawn by layout/zt_osc.py and extracted by layout/extract.py).
 
 Calibration run over its CPU budget
    The first whole-circuit calibration at tt had used more than 10 CPU minutes at a third of its 1.45 us. Three causes added up. ngspice lowers trtol to 1 for the whole circuit once an XSPICE device is present, a 4 ps step ceiling forced 100 points a cycle, and gear integration at reltol 1e-4 converged slowly. A 300 ns profile showed 0.9 s of CPU per simulated ns, 85% of it in device evaluation. The calibration deck now sets xtrtol to 7, a 10 ps ceiling and trapezoidal integration at reltol 1e-3. On the same profile this halved the time, and the frequency stayed within 0.03% of the tight setting, where gear at reltol 1e-3 read 0.45% low through its numerical damping.
@@ -63,3 +63,12 @@ Supply reached the tail through the steering gate
 Supply reached the bank through the switch gates
    After the steering fix the second whole run of signoff still read 1.0 to 1.5 MHz of shift at six of the eight corner and Q pairs (1.54 MHz at ss_cold with full Q, 1.25 MHz at tt with full Q), falling steadily from 1.14 to 1.32 V. The same fixed-supply copies at tt with full Q and code 6 found it: with the four bank drivers fixed the five levels read within 0.02 MHz, while the enable drivers, the buffers with the prescaler and the regulator's own supply each left the shift near 1.3 MHz. The bank switch gates were the bank drivers' outputs at vdd, so the on-switches' resistance, and with it the bank's effective capacitance, moved with the supply. Each bit's bias cell now holds a second inverter on vreg that drives its switch and pull-down gates, so the bank sees the regulated rail only; `signoff sim` of the supply bench at tt with full Q then read 0.045 MHz. The on-switches now run at 0.85 V of gate drive, which took the ss_hot swing with 70% Q at code 15 from 0.53 to 0.49 V and raised the code-6 frequency at tt by 6 MHz.
    The same copies showed the 1.08 V level reading 0.9 MHz low at a fixed supply, because its window opened 35 ns after en_core while the regulator and the tail were still settling. The supply bench now holds 1.08 V for 100 ns more before it measures.
+
+Bank plate nets across the array
+   The first extraction of zt_osc read band_high at 2.276 GHz at ss_hot (2.789 GHz on the schematic) and c_side_code0_ff at 1380 fF at tt against 852 fF on the schematic. Each bit's plate nodes were shared by all of the bit's units, and the common-centroid array spreads those units over every row, so every plate net ran through every channel and carried 99 to 163 fF of wiring against 41 fF of MIM per unit. An off unit then added most of its MIM to the tank. Each unit now carries its own pull-down and its own pair of bias resistors, so no plate node leaves its unit, and only the gate drive and the bias node of each bit are shared. The plate nets now carry 4.7 to 5.6 fF. This adds 11 pull-downs and 22 rhigh resistors, the choice that an earlier entry (oscillator CPU time) had reversed. On the schematic of the core alone (osc bench, tt) the run took 29.0 s against 24.8 s before.
+
+Bands low on the extracted core
+   With the plate nets mended the extracted core read band_high at 2.501 GHz and band_low at 2.036 GHz at ss_hot, because the drawn wiring adds about 170 fF to each tank node, of which 42 fF couples outp to outn and so counts twice. The 7.5 um trim capacitors (342 fF per side) were taken out, which gave 2.917 to 3.059 GHz for band_high and a band_low of 2.349 GHz at ff_cold with 70% Q. Two 4 um trim capacitors (about 100 fF per side) now centre the bands: band_low at most 2.269 GHz and band_high at least 2.771 GHz over the four corners and both values of Q (extracted core).
+
+Bank switch gate kicked below ground
+   The first extracted swing runs read 1.774 V of gate stress at ff_cold with full Q against 1.65 V (1.600 V on the schematic). The peak came 0.2 ns after the code step at 100 ns: as a bit turned on, its bias node fell by 0.85 V in a fraction of a nanosecond and, through 43 fF of channel wiring beside the bit's drive line, pulled the switch gates to -0.31 V while the plates stood at their peak. A wider drive NMOS or a 100 fF hold capacitor on the drive line left the dip near -0.2 V. The bank's channels now carry the drive lines, a vss line and the bias lines in that order, and each line stops past its last connection, so no drive line has more than 2.1 fF to a bias line. The extracted core then read 1.547 V. The drive lines now sit closer to each other (drive2 to drive3 15.9 fF), which no bench exercises at a bit turning off.

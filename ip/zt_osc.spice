@@ -1,8 +1,8 @@
-* one bank unit, about 36 fF per side switched, with its own plate bias so
+* one bank unit, about 39 fF per side switched, with its own plate bias so
 * that no plate node runs across the array
 .subckt zt_tank_unit outp outn drive bias plate_p plate_n vss
-xcap_p outp plate_p cap_cmim w=5.2u l=5.2u                 $ 41 fF, bottom plate on the switch side
-xcap_n outn plate_n cap_cmim w=5.2u l=5.2u                 $ same
+xcap_p outp plate_p cap_cmim w=5.2u l=5.6u                 $ 44 fF, bottom plate on the switch side
+xcap_n outn plate_n cap_cmim w=5.2u l=5.6u                 $ same
 xswitch plate_p drive plate_n vss sg13_lv_nmos w=8u l=0.13u ng=4   $ 170 ohm on at 0.85 V of gate drive, unit q about 19 at 2.5 GHz
 * the pull-down returns to the bias node, not ground, so its drain-source
 * stays inside 1.5 V when off; the n plate follows through the closed switch

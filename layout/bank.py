@@ -191,8 +191,8 @@ def draw_unit(drawing, layout, dummy):
     switch = draw_switch(drawing, layout, dummy)
     cell.insert(db.DCellInstArray(switch.cell_index(), db.DTrans(1, False, db.DVector(1.0, 1.9))))
 
-    drawing.pcell("cmim", {"w": "5.2u", "l": "5.2u"}, -8.2, 0.0, cell=cell)
-    drawing.pcell("cmim", {"w": "5.2u", "l": "5.2u"}, 3.0, 0.0, cell=cell)
+    drawing.pcell("cmim", {"w": "5.2u", "l": "5.6u"}, -8.2, 0.0, cell=cell)
+    drawing.pcell("cmim", {"w": "5.2u", "l": "5.6u"}, 3.0, 0.0, cell=cell)
 
     # gate pad at x 1.05 to 1.75, y 1.0 to 1.55 once rotated
     drawing.box(M2, 1.25, 1.0, 1.55, 1.6, cell)
