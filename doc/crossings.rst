@@ -11,12 +11,115 @@ slow_mos_fast_passives  ss       1.08 V  85 C         bcs
 fast_mos_slow_passives  ff       1.32 V  -40 C        wcs
 ======================  =======  ======  ===========  ===================
 
-benches/crossings.toml includes signoff/zambra_tank.toml and adds these three corners, so every bench and row of the project runs there unchanged. Each block's shortest bench runs once at each crossing: regulator, tank, buffer and prescaler, then bands and swing at full and 70% spiral Q, then startup at full Q. The mismatch rows are left out with ``--samples 0``.
+benches/crossings.toml includes signoff/zambra_tank.toml and adds these three corners, so every bench and row of the project runs there unchanged. Each block's shortest bench runs once at each crossing: regulator, tank, buffer and prescaler, then bands and swing at full and 70% spiral Q, then startup at full Q. The mismatch rows are left out with ``--samples 0``. Only fast_hot_low can be a row of the project, because its corner is ff_cold with the temperature and supply moved; the prescaler's two division rows hold it in CI.
 
-Runs
-----
+Extracted core
+--------------
 
-Every figure on this page comes from ngspice on the schematic, with every block as transistors, the spirals from their model, estimated wire loads and no extracted layout. The runs were made on 25 December 2026 with the commands below. Runs A to C are the three groups of ``make crossings``. Run D is an earlier run of the band and swing benches that also held the band overlap's 8 mismatch samples, and gave the same figures as run B where both ran. Run E is the prescaler at the locked corners, for comparison.
+The figures in this section come from ``make crossings`` on 25 December 2026, with zt_osc as drawn and extracted (layout/zt_osc.py, then layout/extract.py) and the other blocks as transistors on their schematics. The three groups of the target are the commands below, each with ``--corner fast_hot_low,slow_mos_fast_passives,fast_mos_slow_passives``. Every row is met at every crossing. The prescaler's stage 1 delay has no row. It is printed so that mismatch and corners show in the divider, and can be read against the half period at 3.3 GHz (152 ps).
+
+* ``signoff sim benches/crossings.toml regulator tank buffer prescaler --samples 0 -j 3``
+* ``signoff sim benches/crossings.toml bands swing --samples 0 -j 3``
+* ``signoff sim benches/crossings.toml startup --at q_ratio=1.0 -j 3``
+
+fast_hot_low
+~~~~~~~~~~~~
+
+Fast transistors at the low supply and high temperature threaten the buffer and prescaler at low drive, the regulator's headroom and the band top. Every row is met.
+
+=============================  ===  =========  ===========================================  =====
+figure                         Q    value      limit (row)                                  state
+=============================  ===  =========  ===========================================  =====
+regulator.phase_margin_deg     1.0  74.9 deg   at least 45 deg (regulator_stability)        met
+regulator.settle_ns            1.0  73.7 ns    at most 150 ns (regulator_settling)          met
+tank.tuning_units                   2.53       at least 1.75 (varactor_tuning)              met
+buffer.cin_shift_ff                 0.077 fF   at most 0.23 fF (buffer_supply_capacitance)  met
+prescaler.div_ok_3g3                1          1 (prescaler_range)                          met
+prescaler.div_ok_1g5                1          1 (prescaler_range_low)                      met
+prescaler.stage1_delay_3g3_ps       89.9 ps    none
+bands.band_low_ghz             1.0  2.219 GHz  at most 2.30 GHz (band_low)                  met
+bands.band_low_ghz             0.7  2.227 GHz  at most 2.30 GHz (band_low)                  met
+bands.band_high_ghz            1.0  2.772 GHz  at least 2.70 GHz (band_high)                met
+bands.band_high_ghz            0.7  2.797 GHz  at least 2.70 GHz (band_high)                met
+bands.overlap_mhz              1.0  36.2 MHz   at least 0 (band_overlap)                    met
+bands.overlap_mhz              0.7  37.8 MHz   at least 0 (band_overlap)                    met
+swing.swing_vpk                1.0  0.991 V    at least 0.4 V (swing)                       met
+swing.swing_vpk                0.7  0.797 V    at least 0.4 V (swing)                       met
+swing.vds_max_v                1.0  1.289 V    at most 1.5 V (stress_drain_source)          met
+swing.vds_max_v                0.7  1.113 V    at most 1.5 V (stress_drain_source)          met
+swing.vg_max_v                 1.0  1.446 V    at most 1.65 V (stress_gate)                 met
+swing.vg_max_v                 0.7  1.319 V    at most 1.65 V (stress_gate)                 met
+startup.startup_ns             1.0  5.13 ns    at most 100 ns (startup)                     met
+startup.buffer_ready_ns        1.0  0.91 ns    at most 100 ns (buffer_startup)              met
+=============================  ===  =========  ===========================================  =====
+
+slow_mos_fast_passives
+~~~~~~~~~~~~~~~~~~~~~~
+
+Slow transistors at 85 C meet the passives at their bcs extreme, with low MIM capacitance, so the band set moves up. Every row is met. band_low, at 2.276 GHz, is the closest of the three crossings to its limit, and the prescaler's stage 1 delay is the longest at 134.6 ps, against the 152 ps half period at 3.3 GHz.
+
+=============================  ===  =========  ===========================================  =====
+figure                         Q    value      limit (row)                                  state
+=============================  ===  =========  ===========================================  =====
+regulator.phase_margin_deg     1.0  77.3 deg   at least 45 deg (regulator_stability)        met
+regulator.settle_ns            1.0  79.7 ns    at most 150 ns (regulator_settling)          met
+tank.tuning_units                   2.29       at least 1.75 (varactor_tuning)              met
+buffer.cin_shift_ff                 0.042 fF   at most 0.23 fF (buffer_supply_capacitance)  met
+prescaler.div_ok_3g3                1          1 (prescaler_range)                          met
+prescaler.div_ok_1g5                1          1 (prescaler_range_low)                      met
+prescaler.stage1_delay_3g3_ps       134.6 ps   none
+bands.band_low_ghz             1.0  2.276 GHz  at most 2.30 GHz (band_low)                  met
+bands.band_low_ghz             0.7  2.273 GHz  at most 2.30 GHz (band_low)                  met
+bands.band_high_ghz            1.0  2.853 GHz  at least 2.70 GHz (band_high)                met
+bands.band_high_ghz            0.7  2.887 GHz  at least 2.70 GHz (band_high)                met
+bands.overlap_mhz              1.0  31.2 MHz   at least 0 (band_overlap)                    met
+bands.overlap_mhz              0.7  35.3 MHz   at least 0 (band_overlap)                    met
+swing.swing_vpk                1.0  0.786 V    at least 0.4 V (swing)                       met
+swing.swing_vpk                0.7  0.614 V    at least 0.4 V (swing)                       met
+swing.vds_max_v                1.0  1.217 V    at most 1.5 V (stress_drain_source)          met
+swing.vds_max_v                0.7  1.066 V    at most 1.5 V (stress_drain_source)          met
+swing.vg_max_v                 1.0  1.306 V    at most 1.65 V (stress_gate)                 met
+swing.vg_max_v                 0.7  1.215 V    at most 1.65 V (stress_gate)                 met
+startup.startup_ns             1.0  7.34 ns    at most 100 ns (startup)                     met
+startup.buffer_ready_ns        1.0  1.31 ns    at most 100 ns (buffer_startup)              met
+=============================  ===  =========  ===========================================  =====
+
+fast_mos_slow_passives
+~~~~~~~~~~~~~~~~~~~~~~
+
+Fast transistors at the high supply and -40 C meet the passives at their wcs extreme, with high MIM capacitance. This threatens the band bottom and device stress at the largest swing. Every row is met, and band_high (2.742 GHz) and the drain-source stress (1.391 V) are the closest to their limits.
+
+=============================  ===  =========  ===========================================  =====
+figure                         Q    value      limit (row)                                  state
+=============================  ===  =========  ===========================================  =====
+regulator.phase_margin_deg     1.0  61.6 deg   at least 45 deg (regulator_stability)        met
+regulator.settle_ns            1.0  80.1 ns    at most 150 ns (regulator_settling)          met
+tank.tuning_units                   2.21       at least 1.75 (varactor_tuning)              met
+buffer.cin_shift_ff                 0.133 fF   at most 0.23 fF (buffer_supply_capacitance)  met
+prescaler.div_ok_3g3                1          1 (prescaler_range)                          met
+prescaler.div_ok_1g5                1          1 (prescaler_range_low)                      met
+prescaler.stage1_delay_3g3_ps       61.3 ps    none
+bands.band_low_ghz             1.0  2.135 GHz  at most 2.30 GHz (band_low)                  met
+bands.band_low_ghz             0.7  2.148 GHz  at most 2.30 GHz (band_low)                  met
+bands.band_high_ghz            1.0  2.742 GHz  at least 2.70 GHz (band_high)                met
+bands.band_high_ghz            0.7  2.774 GHz  at least 2.70 GHz (band_high)                met
+bands.overlap_mhz              1.0  30.2 MHz   at least 0 (band_overlap)                    met
+bands.overlap_mhz              0.7  32.2 MHz   at least 0 (band_overlap)                    met
+swing.swing_vpk                1.0  0.923 V    at least 0.4 V (swing)                       met
+swing.swing_vpk                0.7  0.757 V    at least 0.4 V (swing)                       met
+swing.vds_max_v                1.0  1.391 V    at most 1.5 V (stress_drain_source)          met
+swing.vds_max_v                0.7  1.256 V    at most 1.5 V (stress_drain_source)          met
+swing.vg_max_v                 1.0  1.521 V    at most 1.65 V (stress_gate)                 met
+swing.vg_max_v                 0.7  1.362 V    at most 1.65 V (stress_gate)                 met
+startup.startup_ns             1.0  6.20 ns    at most 100 ns (startup)                     met
+startup.buffer_ready_ns        1.0  0.95 ns    at most 100 ns (buffer_startup)              met
+=============================  ===  =========  ===========================================  =====
+
+
+First cut on the schematic
+--------------------------
+
+The figures in this section come from ngspice on the first cut's schematic, before zt_osc was drawn: every block as transistors, the spirals from their model, the core's estimated wire loads already taken out, no extracted layout, and the first tank (bank plate nodes shared per bit, 5.2 um unit capacitors and 7.5 um trim capacitors). They no longer describe the design, and are kept because they found the band_low case that the tank was mended for. The runs were made on 25 December 2026 with the commands below. Runs A to C are the three groups of ``make crossings``. Run D is an earlier run of the band and swing benches that also held the band overlap's 8 mismatch samples, and gave the same figures as run B where both ran. Run E is the prescaler at the locked corners, for comparison.
 
 ===  ===========================================================================================================================================================  =========
 run  command                                                                                                                                                      started
@@ -30,8 +133,8 @@ E    ``signoff sim signoff/zambra_tank.toml prescaler --samples 0 -j 3``        
 
 Each figure is held to the row of signoff/zambra_tank.toml, or of the locked limits it includes, that names it. The prescaler's stage 1 delay has no row. It is printed so that mismatch and corners show in the divider, and can be read against the half period at 3.3 GHz (152 ps).
 
-fast_hot_low
-------------
+fast_hot_low, first cut
+~~~~~~~~~~~~~~~~~~~~~~~
 
 Fast transistors at the low supply and high temperature threaten the buffer and prescaler at low drive, the regulator's headroom and the band top. Every row is met. The regulator keeps 79 mV of dropout with 3 mA drawn (run A), which no row holds.
 
@@ -62,10 +165,10 @@ startup.startup_ns                      1.0  4.94 ns    at most 100 ns (startup)
 startup.buffer_ready_ns                 1.0  2.72 ns    at most 100 ns (buffer_startup)              met    C
 ======================================  ===  =========  ===========================================  =====  ===
 
-slow_mos_fast_passives
-----------------------
+slow_mos_fast_passives, first cut
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Slow transistors at 85 C meet the passives at their bcs extreme, with low MIM capacitance. The band set moves up, and band_low is missed at both values of Q: code 15 at a vctrl of 0.2 V runs at 2.331 GHz with full Q and 2.334 GHz with 70% Q, against at most 2.30 GHz. The tank is unchanged, so this case is open. Every other row is met. The prescaler's stage 1 delay is the longest of the three crossings at 134.6 ps, close to the 136.1 ps it shows at the locked ss_hot corner (run E).
+Slow transistors at 85 C meet the passives at their bcs extreme, with low MIM capacitance. The band set moves up, and band_low is missed at both values of Q: code 15 at a vctrl of 0.2 V runs at 2.331 GHz with full Q and 2.334 GHz with 70% Q, against at most 2.30 GHz. The tank was mended afterwards (see the extracted runs above and the design failures). Every other row is met. The prescaler's stage 1 delay is the longest of the three crossings at 134.6 ps, close to the 136.1 ps it shows at the locked ss_hot corner (run E).
 
 ======================================  ===  =========  ===========================================  ======  ===
 figure                                  Q    value      limit (row)                                  state   run
@@ -94,8 +197,8 @@ startup.startup_ns                      1.0  6.35 ns    at most 100 ns (startup)
 startup.buffer_ready_ns                 1.0  4.24 ns    at most 100 ns (buffer_startup)              met     C
 ======================================  ===  =========  ===========================================  ======  ===
 
-fast_mos_slow_passives
-----------------------
+fast_mos_slow_passives, first cut
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Fast transistors at the high supply and -40 C meet the passives at their wcs extreme, with high MIM capacitance. This threatens the band bottom and device stress at the largest swing. Every row is met. The drain-source stress of 1.365 V and the band top of 2.793 GHz are the closest to their limits of the three crossings.
 

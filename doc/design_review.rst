@@ -105,7 +105,7 @@ Cases R1 to R10 are the findings of the design review of the plan, worked out on
    * - D6
      - The amplitude window is narrow: 0.488 V at ss_hot with 70% Q and code 15 against 0.4 V, and 1.507 V of gate stress at ff_cold with full Q against 1.65 V. Extraction lowers the swing.
      - serious
-     - On the extracted core the swing at ss_hot with 70% Q is unchanged at 0.488 V. The gate stress first read 1.774 V at ff_cold, from a switching transient (see the design failures), and reads 1.547 V after the bank's drive lines were moved away from its bias lines. The drain-source stress at ff_cold with full Q reads 1.487 V against 1.5 V, so the window is still narrow there and an amplitude loop stays the next step.
+     - On the extracted core the swing at ss_hot with 70% Q first read 0.488 V, and 0.464 V once the bank's unit capacitors grew (case X1). The gate stress first read 1.774 V at ff_cold, from a switching transient (see the design failures), and reads 1.555 V after the bank's drive lines were moved away from its bias lines. The drain-source stress at ff_cold with full Q reads 1.483 V against 1.5 V, so the window is still narrow at both ends and an amplitude loop stays the next step.
      - swing, stress_drain_source and stress_gate rows on the extracted core
    * - L1
      - Every whole-circuit deck alters the varactor's well diode by its instance path, and the swing bench reads 13 inner nets of the core. The extracted netlist is flat, so paths into the schematic's hierarchy would not exist there.
@@ -135,8 +135,8 @@ Cases R1 to R10 are the findings of the design review of the plan, worked out on
    * - X1
      - At slow_mos_fast_passives (ss, 1.08 V, 85 C, low MIM capacitance) the schematic of the first cut's tank missed band_low: 2.331 GHz with full Q and 2.334 GHz with 70% Q, against at most 2.30 GHz.
      - serious
-     - The tank was re-centred on the extracted core (see the design failures), and the crossing runs were made again on it.
-     - crossing runs on the extracted core (doc/crossings.rst)
+     - The first extracted core still missed by 7 MHz there (2.307 GHz). The bank's unit capacitors grew from 5.2 to 5.6 um in one direction, which widens the bank's range (see the design failures), and the crossing runs were made again on the extracted core.
+     - crossing runs on the extracted core (doc/crossings.rst). The crossing corners are not locked, so no row holds this case in CI
 
 Series resistance of the tank paths
 -----------------------------------
@@ -169,4 +169,4 @@ The resistances below are estimates from the drawn widths and lengths in layout/
      - 8 um, on
      - 170 Ohm per unit
 
-The bus and the pair's bars carry the current of the pair's own capacitance, about a quarter of the tank's, so they add roughly a tenth to the spiral's loss. As a bound, a swing run on the extracted core at ss_hot with the spirals' Q at 63% (70% less a further tenth, ``signoff sim signoff/zambra_tank.toml swing --corner ss_hot --at q_ratio=0.63``) read 0.443 V at code 15 against the 0.4 V row. This bound lumps the wiring loss into the spirals, so it is an estimate, not a run of the drawn wiring.
+The bus and the pair's bars carry the current of the pair's own capacitance, about a quarter of the tank's, so they add roughly a tenth to the spiral's loss. As a bound, a swing run on the extracted core at ss_hot with the spirals' Q at 63% (70% less a further tenth, ``signoff sim signoff/zambra_tank.toml swing --corner ss_hot --at q_ratio=0.63``) read 0.421 V at code 15 against the 0.4 V row, so the margin left for wiring loss is small. This bound lumps the wiring loss into the spirals, so it is an estimate, not a run of the drawn wiring.

@@ -68,7 +68,10 @@ Bank plate nets across the array
    The first extraction of zt_osc read band_high at 2.276 GHz at ss_hot (2.789 GHz on the schematic) and c_side_code0_ff at 1380 fF at tt against 852 fF on the schematic. Each bit's plate nodes were shared by all of the bit's units, and the common-centroid array spreads those units over every row, so every plate net ran through every channel and carried 99 to 163 fF of wiring against 41 fF of MIM per unit. An off unit then added most of its MIM to the tank. Each unit now carries its own pull-down and its own pair of bias resistors, so no plate node leaves its unit, and only the gate drive and the bias node of each bit are shared. The plate nets now carry 4.7 to 5.6 fF. This adds 11 pull-downs and 22 rhigh resistors, the choice that an earlier entry (oscillator CPU time) had reversed. On the schematic of the core alone (osc bench, tt) the run took 29.0 s against 24.8 s before.
 
 Bands low on the extracted core
-   With the plate nets mended the extracted core read band_high at 2.501 GHz and band_low at 2.036 GHz at ss_hot, because the drawn wiring adds about 170 fF to each tank node, of which 42 fF couples outp to outn and so counts twice. The 7.5 um trim capacitors (342 fF per side) were taken out, which gave 2.917 to 3.059 GHz for band_high and a band_low of 2.349 GHz at ff_cold with 70% Q. Two 4 um trim capacitors (about 100 fF per side) now centre the bands: band_low at most 2.269 GHz and band_high at least 2.771 GHz over the four corners and both values of Q (extracted core).
+   With the plate nets mended the extracted core read band_high at 2.501 GHz and band_low at 2.036 GHz at ss_hot, because the drawn wiring adds about 170 fF to each tank node, of which 42 fF couples outp to outn and so counts twice. The 7.5 um trim capacitors (342 fF per side) were taken out, which gave 2.917 to 3.059 GHz for band_high and a band_low of 2.349 GHz at ff_cold with 70% Q. Two 4 um trim capacitors (about 100 fF per side) now centre the bands: band_low at most 2.269 GHz and band_high at least 2.774 GHz over the four corners and both values of Q (extracted core).
 
 Bank switch gate kicked below ground
    The first extracted swing runs read 1.774 V of gate stress at ff_cold with full Q against 1.65 V (1.600 V on the schematic). The peak came 0.2 ns after the code step at 100 ns: as a bit turned on, its bias node fell by 0.85 V in a fraction of a nanosecond and, through 43 fF of channel wiring beside the bit's drive line, pulled the switch gates to -0.31 V while the plates stood at their peak. A wider drive NMOS or a 100 fF hold capacitor on the drive line left the dip near -0.2 V. The bank's channels now carry the drive lines, a vss line and the bias lines in that order, and each line stops past its last connection, so no drive line has more than 2.1 fF to a bias line. The extracted core then read 1.547 V. The drive lines now sit closer to each other (drive2 to drive3 15.9 fF), which no bench exercises at a bit turning off.
+
+Band bottom at the slow-MOS fast-passives crossing
+   The crossing runs on the extracted core read band_low at 2.307 GHz at slow_mos_fast_passives (ss, 1.08 V, 85 C, low MIM capacitance), against at most 2.30 GHz, where the first cut's schematic had read 2.331 GHz. The low MIM capacitance shrinks the bank more than the slow transistors add. Each unit capacitor is now 5.2 by 5.6 um instead of 5.2 by 5.2 um, which adds about 8% to the bank's range and almost nothing to an off unit. band_low then read 2.276 GHz there, band_high at least 2.742 GHz at fast_mos_slow_passives, and varactor_tuning fell from 2.06 to 1.90 units at ss_hot against 1.75 (extracted core, `signoff sim benches/crossings.toml bands tank` over the locked corners and the crossings).

@@ -146,7 +146,8 @@ def tie_taps(devices):
             roots = sorted({find(net) for net in device["nets"]}, key=rank)
             for root in roots[1:]:
                 parent[root] = roots[0]
-    kept = [device for device in devices if device["model"] not in TAPS]
+    kept = [dict(device, nets=[find(net) for net in device["nets"]]) for device in devices
+            if device["model"] not in TAPS]
     return kept, find
 
 

@@ -64,21 +64,21 @@ def test_unique_device_takes_the_schematic_name():
     assert devices(convert("two_finger"))[0][0] == "xpair"
 
 
+def run_extract(tmp_path, *extra):
+    return subprocess.run([sys.executable, str(ROOT / "layout" / "extract.py"), "--gds", "none.gds",
+                           "--schematic", str(CASES / "two_finger.spice"), "--cell", "two_finger",
+                           "--out", str(tmp_path / "out.spice"), *extra], capture_output=True, text=True)
+
+
 def test_missing_netlist_fails(tmp_path):
-    result = subprocess.run([sys.executable, str(ROOT / "layout" / "extract.py"), "--gds", "none.gds",
-                             "--schematic", str(CASES / "two_finger.spice"), "--cell", "two_finger",
-                             "--out", str(tmp_path / "out.spice"), "--netlist", str(tmp_path / "absent.spice")],
-                            capture_output=True, text=True)
+    result = run_extract(tmp_path, "--netlist", str(tmp_path / "absent.spice"))
     assert result.returncode != 0
     assert "absent.spice" in result.stderr
     assert not (tmp_path / "out.spice").exists()
 
 
 def test_missing_kpex_fails(tmp_path):
-    result = subprocess.run([sys.executable, str(ROOT / "layout" / "extract.py"), "--gds", "none.gds",
-                             "--schematic", str(CASES / "two_finger.spice"), "--cell", "two_finger",
-                             "--out", str(tmp_path / "out.spice"), "--kpex", str(tmp_path / "no-kpex")],
-                            capture_output=True, text=True)
+    result = run_extract(tmp_path, "--kpex", str(tmp_path / "no-kpex"))
     assert result.returncode != 0
     assert "klayout-pex" in result.stderr
 
@@ -108,3 +108,12 @@ def test_wiring_sums_each_net():
 def test_wiring_of_a_bare_net_fails():
     with pytest.raises(extract.ExtractError):
         extract.wiring(".subckt cell a b\ncwire1 a b 1f\n.ends cell\n", ["outp"])
+
+
+def test_fingers_on_separately_tapped_bulks_still_join():
+    pex = (CASES / "two_finger_pex.spice").read_text()
+    pex = pex.replace("X$3 s g d sub!", "X$3 s g d island").replace("X$1 b sub! ptap1\n", "X$1 b sub! ptap1\nX$9 b island ptap1\n")
+    found = devices(extract.convert(pex, (CASES / "two_finger.spice").read_text(), "two_finger"))
+    assert len(found) == 1
+    assert found[0][1] == ["d", "g", "s", "b"]
+    assert float(found[0][2]["w"]) == pytest.approx(2e-6)

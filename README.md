@@ -22,20 +22,19 @@ zambra-tank is a self-calibrating 2.5 GHz LC oscillator for the clock unit of an
 
 ## Results
 
-Figures from `signoff run signoff/zambra_tank.toml` on 25 December 2026, worst over tt, ss_hot, ss_cold and ff_cold and, where the row asks, over full and 70% spiral Q. Every bench that holds the core simulates zt_osc as drawn and extracted (layout/zt_osc.py, then layout/extract.py), with the other blocks as transistors on their schematics and the spirals from the Greenhouse model. The column "view" says which. The supply row comes from `signoff sim signoff/zambra_tank.toml supply` after its levels were shortened, on the same netlists.
-
+Figures from `signoff run signoff/zambra_tank.toml` on 25 December 2026, worst over tt, ss_hot, ss_cold and ff_cold and, where the row asks, over full and 70% spiral Q. Every bench that holds the core simulates zt_osc as drawn and extracted (layout/zt_osc.py, then layout/extract.py), with the other blocks as transistors on their schematics and the spirals from the Greenhouse model. The column "view" says which. 
 | row | limit | worst figure | where | view | state |
 | --- | --- | --- | --- | --- | --- |
-| function_tt (calibrated frequency error, tt) | at most 4% | 0.10% (code 7, 2.5025 GHz) | tt | extracted core | met |
-| calibrated_frequency | at most 4% | 1.38% (code 9, 2.4655 GHz) | ff_cold, 70% Q | extracted core | met |
-| band_low (code 15, vctrl 0.2 V) | at most 2.30 GHz | 2.269 GHz | ff_cold, 70% Q | extracted core | met |
-| band_high (code 0, vctrl 1.0 V) | at least 2.70 GHz | 2.774 GHz | ff_cold, full Q | extracted core | met |
-| band_overlap | at least 0 | 29.4 MHz | ss_hot, full Q | extracted core | met |
-| band_overlap_mismatch | at least 0 | 34.1 MHz | tt, 8 mismatch samples | extracted core | met |
-| swing | at least 0.4 V peak | 0.488 V (code 15) | ss_hot, 70% Q | extracted core | met |
-| startup | at most 100 ns | 8.6 ns | ss_hot, 70% Q | extracted core | met |
-| buffer_startup | at most 100 ns | 4.5 ns | ss_cold, 70% Q | extracted core | met |
-| supply_shift (1.08 to 1.32 V at the calibrated code) | at most 1 MHz | 0.26 MHz | ss_hot, 70% Q | extracted core | met |
+| function_tt (calibrated frequency error, tt) | at most 4% | 0.67% (code 6, 2.5167 GHz) | tt | extracted core | met |
+| calibrated_frequency | at most 4% | 0.91% (code 6, 2.5227 GHz) | ss_cold, full Q | extracted core | met |
+| band_low (code 15, vctrl 0.2 V) | at most 2.30 GHz | 2.239 GHz | ff_cold, 70% Q | extracted core | met |
+| band_high (code 0, vctrl 1.0 V) | at least 2.70 GHz | 2.771 GHz | ff_cold, full Q | extracted core | met |
+| band_overlap | at least 0 | 25.9 MHz | ss_hot, full Q | extracted core | met |
+| band_overlap_mismatch | at least 0 | 29.3 MHz | tt, 8 mismatch samples | extracted core | met |
+| swing | at least 0.4 V peak | 0.464 V (code 15) | ss_hot, 70% Q | extracted core | met |
+| startup | at most 100 ns | 8.7 ns | ss_hot, 70% Q | extracted core | met |
+| buffer_startup | at most 100 ns | 6.5 ns | ss_hot, 70% Q | extracted core | met |
+| supply_shift (1.08 to 1.32 V at the calibrated code) | at most 1 MHz | 0.27 MHz | ss_hot, 70% Q | extracted core | met |
 | supply_current | at most 10 mA | 2.61 mA | tt | extracted core | met |
 | regulator_stability | at least 45 deg | 63.7 deg | ff_cold | extracted core as load | met |
 | spur | at most -26 dBc | | | | not met yet: the model is not built |
@@ -44,16 +43,16 @@ Figures from `signoff run signoff/zambra_tank.toml` on 25 December 2026, worst o
 | search_bench, reset_test | no failures, no unknown output | | | | not met yet: the logic's benches are not built |
 | flow_violations, flow_slack_slow, flow_slack_fast | none, at least 0 ns | | | | not met yet: the flow is not run |
 
-The calibration resolves one count of the 32-cycle window (1.56% of 2.5 GHz) and one band step (about 1.5%), so a held code can sit up to one step either side of 2.5 GHz. On the earlier schematic code 7 ran at 2.4876 GHz at tt, where a window holds 63 or 64 edges depending on phase, and the search kept it 0.5% low. On the extracted core code 7 runs at 2.5025 GHz.
+The calibration resolves one count of the 32-cycle window (1.56% of 2.5 GHz) and one band step (about 1.5%), so a held code can sit up to one step either side of 2.5 GHz. On the earlier schematic code 7 ran at 2.4876 GHz at tt, where a window holds 63 or 64 edges depending on phase, and the search kept it 0.5% low. On the extracted core the search holds code 6 at tt, at 2.5167 GHz.
 
 Rows of the project's own, from the same run:
 
 | row | limit | worst figure | where | view |
 | --- | --- | --- | --- | --- |
-| stress_drain_source (pair, tail, steering and bank devices) | at most 1.5 V | 1.487 V | ff_cold, full Q | extracted core |
-| stress_gate | at most 1.65 V | 1.547 V | ff_cold, full Q | extracted core |
+| stress_drain_source (pair, tail, steering and bank devices) | at most 1.5 V | 1.483 V | ff_cold, full Q | extracted core |
+| stress_gate | at most 1.65 V | 1.555 V | ff_cold, full Q | extracted core |
 | buffer_supply_capacitance (tank side, 1.08 against 1.32 V) | at most 0.23 fF | 0.115 fF | ff_cold | schematic |
-| varactor_tuning (span over vctrl 0.2 to 1.0 V) | at least 1.75 bank units | 2.06 | ss_hot | extracted core |
+| varactor_tuning (span over vctrl 0.2 to 1.0 V) | at least 1.75 bank units | 1.90 | ss_hot | extracted core |
 | regulator_settling (en to 1% of vreg) | at most 150 ns | 100.5 ns | ss_hot | extracted core as load |
 | regulator_level_mismatch (vreg against 17/12 of vref) | within 25 mV | 4.4 mV | tt, 8 mismatch samples | schematic |
 | prescaler_range, prescaler_range_low (divide by 8 at 3.3 and 1.5 GHz) | exact | exact | every corner, 8 mismatch samples, and ff at 1.08 V and 85 C | schematic |
@@ -62,15 +61,15 @@ The drawn core alone, from `signoff run signoff/zt_osc.toml` on the same day, wh
 
 | item | limit | figure |
 | --- | --- | --- |
-| core_swing (codes 0 and 15, with the spiral models and vreg at 0.85 V behind 2 Ohm and its decoupling) | at least 0.4 V peak | 0.479 V at ss_hot, 70% Q |
+| core_swing (codes 0 and 15, with the spiral models and vreg at 0.85 V behind 2 Ohm and its decoupling) | at least 0.4 V peak | 0.456 V at ss_hot, 70% Q |
 | drc (the kit's main and maximal KLayout decks) | no error | none |
 | lvs (the kit's KLayout deck, because of the SVaricap) | match | match, 60 transistors |
 | pex (own extraction against Magic's capacitance) | at least half | passed |
 | area | | 30,348 um2 (121.2 by 250.4 um) |
 
-The extraction step prints the wiring capacitance on the tank nodes: 170.7 fF on outp (73.5 fF to vss, 41.5 fF to outn, 14.2 fF to the varactor gate) and 177.5 fF on outn. Two 4 um trim capacitors (about 100 fF per side) centre the bands on it.
+The extraction step prints the wiring capacitance on the tank nodes: 170.8 fF on outp (73.2 fF to vss, 41.5 fF to outn, 14.2 fF to the varactor gate) and 177.5 fF on outn. Two 4 um trim capacitors (about 100 fF per side) centre the bands on it.
 
-The verdict of the whole-circuit run is SIGNOFF OPEN: every failing row is on the pending list in signoff/pending, with its reason. The drain-source stress at ff_cold leaves 13 mV of margin, so the amplitude window stays narrow. The wiring resistance of the tank paths is not extracted (capacitance only); doc/design_review.rst gives an estimate.
+The verdict of the whole-circuit run is SIGNOFF OPEN: every failing row is on the pending list in signoff/pending, with its reason. The drain-source stress at ff_cold leaves 17 mV of margin, so the amplitude window stays narrow. The wiring resistance of the tank paths is not extracted (capacitance only); doc/design_review.rst gives an estimate.
 
 ## Use
 
@@ -100,21 +99,21 @@ The kit must be installed under `$PDK_ROOT` (ihp-sg13g2), with ngspice 45, Icaru
 
 ## Benches
 
-Every bench is a plain ngspice deck in benches/, run by signoff at each corner it names (tt at 1.20 V and 27 C, ss_hot at 1.08 V and 85 C, ss_cold at 1.08 V and -40 C, ff_cold at 1.32 V and -40 C) and, where a row asks, with the spirals' losses raised to 70% Q. Each deck leaves its time in its run log (ngspice's rusage after every analysis). The times below are ngspice's elapsed times of single runs at tt with the extracted core, in the whole `signoff run` of 25 December 2026, in which eight single-threaded runs shared eight cores, so each is close to its CPU time. That run took 147 CPU minutes for signoff/zambra_tank.toml and 5 for signoff/zt_osc.toml.
+Every bench is a plain ngspice deck in benches/, run by signoff at each corner it names (tt at 1.20 V and 27 C, ss_hot at 1.08 V and 85 C, ss_cold at 1.08 V and -40 C, ff_cold at 1.32 V and -40 C) and, where a row asks, with the spirals' losses raised to 70% Q. Each deck leaves its time in its run log (ngspice's rusage after every analysis). The times below are ngspice's elapsed times of single runs at tt with the extracted core, in the whole `signoff run` of 25 December 2026, in which eight single-threaded runs shared eight cores, so each is close to its CPU time. That run took 138 CPU minutes for signoff/zambra_tank.toml and 5 for signoff/zt_osc.toml.
 
 | bench | what it runs | prints | time at tt |
 | --- | --- | --- | --- |
-| calibrate | whole circuit from en, search logic in Icarus through d_cosim, vctrl 0.6 V, 1.45 us | cal_error_pct, code, done_ns, freq_ghz | 498 s |
-| bands | regulator, spirals, zt_osc and both buffers, code stepped 15 to 0 every 8 ns at vctrl 0.2 and 1.0 V | band_low_ghz, band_high_ghz, overlap_mhz | 69 s |
-| swing | whole circuit from a settled regulator, code 0 then 15 | swing_vpk, vds_max_v, vg_max_v | 81 s |
-| startup | whole circuit from a settled regulator, en_core at 5 ns with a 50 uV differential kick, 130 ns at each of codes 0 and 15 | startup_ns, buffer_ready_ns | 89 s |
-| supply | whole circuit, the calibrated code found by a sweep, then vdd at 1.08 V for 180 ns and at 1.14, 1.20, 1.26 and 1.32 V for 80 ns each, each level read over its last 40 ns | code, shift_mhz | 240 s |
-| power | whole circuit at the calibrated code, mean supply current over 20 ns | idd_ma | 81 s |
-| regulator | regulator with the oscillator as its load: loop gain by double injection with the tail in the dummy branch and in the pair, rejection, settling from en, settled level | phase_margin_deg, settle_ns, vreg_v, vreg_error_mv, psrr_1mhz_db, line_reg_db | 7 s |
+| calibrate | whole circuit from en, search logic in Icarus through d_cosim, vctrl 0.6 V, 1.45 us | cal_error_pct, code, done_ns, freq_ghz | 493 s |
+| bands | regulator, spirals, zt_osc and both buffers, code stepped 15 to 0 every 8 ns at vctrl 0.2 and 1.0 V | band_low_ghz, band_high_ghz, overlap_mhz | 70 s |
+| swing | whole circuit from a settled regulator, code 0 then 15 | swing_vpk, vds_max_v, vg_max_v | 80 s |
+| startup | whole circuit from a settled regulator, en_core at 5 ns with a 50 uV differential kick, 130 ns at each of codes 0 and 15 | startup_ns, buffer_ready_ns | 86 s |
+| supply | whole circuit, the calibrated code found by a sweep, then vdd at 1.08 V for 180 ns and at 1.14, 1.20, 1.26 and 1.32 V for 80 ns each, each level read over its last 40 ns | code, shift_mhz | 233 s |
+| power | whole circuit at the calibrated code, mean supply current over 20 ns | idd_ma | 80 s |
+| regulator | regulator with the oscillator as its load: loop gain by double injection with the tail in the dummy branch and in the pair, rejection, settling from en, settled level | phase_margin_deg, settle_ns, vreg_v, vreg_error_mv, psrr_1mhz_db, line_reg_db | 6 s |
 | tank | zt_osc with the core held off, small-signal | c_side_code0_ff, c_side_code15_ff, varactor_span_ff, tuning_units | 1 s |
 | buffer | one buffer from a 2.5 GHz sine through 500 Ohm at 1.08 and 1.32 V | cin_108_ff, cin_132_ff, cin_shift_ff, rin_kohm | 12 s |
 | prescaler | the divider from kit inverters at 1.5, 2.5 and 3.3 GHz | div_ok_1g5, div_ok_2g5, div_ok_3g3, stage1_delay_*_ps | 13 s |
-| osc (signoff/zt_osc.toml) | zt_osc alone with the spirals, vreg at 0.85 V behind 2 Ohm and its decoupling, code 0 then 15 | swing_vpk | 36 s |
+| osc (signoff/zt_osc.toml) | zt_osc alone with the spirals, vreg at 0.85 V behind 2 Ohm and its decoupling, code 0 then 15 | swing_vpk | 37 s |
 
 The calibration schedule is set by the search logic: en passes a two-stage synchroniser, en_reg rises one reference cycle later, en_core 32 cycles after that, and each of the four bits takes 4 cycles to settle, 32 to count and 3 to read, so done rises near 1.33 us after en.
 
