@@ -12,7 +12,6 @@ LAYERS = {
     "TopMetal1": (126, 0), "TopMetal2": (134, 0),
     "Via1": (19, 0), "Via2": (29, 0), "Via3": (49, 0), "Via4": (66, 0),
     "TopVia1": (125, 0), "TopVia2": (133, 0),
-    "NWell": (31, 0),
 }
 TEXT = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25), "Metal4": (50, 25),
         "Metal5": (67, 25), "TopMetal1": (126, 25), "TopMetal2": (134, 25)}
@@ -36,7 +35,7 @@ def label(cell, name, text, x, y, pin=None):
 
 def device(cell, pcell, x, y, rotation=0, mirror=False, **params):
     layout = cell.layout()
-    child = layout.create_cell(pcell, "SG13_dev", {key: value for key, value in params.items()})
+    child = layout.create_cell(pcell, "SG13_dev", params)
     cell.insert(db.DCellInstArray(child.cell_index(), db.DCplxTrans(1, rotation, mirror, x, y)))
     return child
 
@@ -188,6 +187,7 @@ def draw_osc(layout):
         box(top, metal, pin.left, bottom, pin.right, pin.bottom)
         port(top, name, metal, db.DBox(pin.left, bottom, pin.right, bottom + 1.0))
 
+    # one flat cell, because the extraction names nets only from the top cell's labels
     top.flatten(-1, True)
     return top
 
