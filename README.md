@@ -99,7 +99,7 @@ The kit must be installed under `$PDK_ROOT` (ihp-sg13g2), with ngspice 45, Icaru
 
 ## Benches
 
-Every bench is a plain ngspice deck in benches/, run by signoff at each corner it names (tt at 1.20 V and 27 C, ss_hot at 1.08 V and 85 C, ss_cold at 1.08 V and -40 C, ff_cold at 1.32 V and -40 C) and, where a row asks, with the spirals' losses raised to 70% Q. Each deck leaves its time in its run log (ngspice's rusage after every analysis). The times below are ngspice's elapsed times of single runs at tt with the extracted core, in the whole `signoff run` of 25 December 2026, in which eight single-threaded runs shared eight cores, so each is close to its CPU time. That run took 138 CPU minutes for signoff/zambra_tank.toml and 5 for signoff/zt_osc.toml.
+Every bench is a plain ngspice deck in benches/, run by signoff at each corner it names (tt at 1.20 V and 27 C, ss_hot at 1.08 V and 85 C, ss_cold at 1.08 V and -40 C, ff_cold at 1.32 V and -40 C) and, where a row asks, with the spirals' losses raised to 70% Q. Each deck leaves its time in its run log (ngspice's rusage after every analysis). The times below are ngspice's elapsed times of single runs at tt with the extracted core, in the whole `signoff run` of 25 December 2026, in which eight single-threaded runs shared eight cores, so each is close to its CPU time. That run took 138 CPU minutes for signoff/zambra_tank.toml and 5 for signoff/zt_osc.toml. The whole of .ci/run on a clean clone with an empty HOME, timed by /usr/bin/time, took 148 CPU minutes (20 minutes on eight cores), against the 200 CPU minutes that CI may use. A machine a third slower would come close to that bound, so benches still to come need time saved elsewhere first.
 
 | bench | what it runs | prints | time at tt |
 | --- | --- | --- | --- |
