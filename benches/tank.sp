@@ -2,7 +2,6 @@ zambra-tank tank capacitance per side and varactor span, core held off
 
 .include ../ip/zt_osc.spice
 
-
 .param code_on=0 control=0.6
 
 * supplies, with the core's bias and tail held off

@@ -257,7 +257,7 @@ def convert(text, schematic_text, cell, source="kpex"):
 
 
 def wiring(text, nets):
-    """Wiring capacitance on each net of an extracted netlist: to ground, to each other net, and in all."""
+    """Wiring capacitance on each given net of an extracted netlist, by the net at its other end."""
     found = {net: defaultdict(float) for net in nets}
     for line in logical_lines(text):
         if line.lower().startswith("cwire"):
