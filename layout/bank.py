@@ -1,29 +1,19 @@
-import os
 from collections import defaultdict
 
 import klayout.db as db
 
-POLY = (5, 0)
-CONT = (6, 0)
-NWELL = (31, 0)
-M1 = (8, 0)
-V1 = (19, 0)
-M2 = (10, 0)
-V2 = (29, 0)
-M3 = (30, 0)
-V3 = (49, 0)
-M4 = (50, 0)
-V4 = (66, 0)
-M5 = (67, 0)
-TV1 = (125, 0)
-TM1 = (126, 0)
+from drawing import PIN, Drawing
 
-PIN = 2
-TEXT = 25
+POLY = "GatPoly"
+CONT = "Cont"
+NWELL = "NWell"
+M1, M2, M3, M4, M5 = "Metal1", "Metal2", "Metal3", "Metal4", "Metal5"
+V1, V2, V3, V4 = "Via1", "Via2", "Via3", "Via4"
+TV1 = "TopVia1"
+TM1 = "TopMetal1"
 
-VIA_SIZE = 0.19
-VIA_PITCH = 0.48
-VIA_INSET = 0.06
+# cut arrays keep 60 nm of metal around them unless a call says otherwise
+INSET = 0.06
 
 UNIT_PITCH = 18.8
 ROW_PITCH = 14.6
@@ -67,53 +57,6 @@ PROBES = [f"{net}{k}" for k in BITS for net in ("drive", "bias")]
 PORT_X = 52.75
 
 
-class Drawing:
-
-    def __init__(self, layout, cell):
-        self.layout = layout
-        self.cell = cell
-
-    def layer(self, spec):
-        return self.layout.layer(*spec)
-
-    def box(self, spec, x1, y1, x2, y2, cell=None):
-        target = cell or self.cell
-        target.shapes(self.layer(spec)).insert(
-            db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-    def text(self, spec, name, x, y):
-        self.cell.shapes(self.layer(spec)).insert(db.DText(name, x, y))
-
-    def vias(self, spec, x1, y1, x2, y2, size=VIA_SIZE, pitch=VIA_PITCH, inset=VIA_INSET, cell=None):
-        x1, x2 = min(x1, x2) + inset, max(x1, x2) - inset
-        y1, y2 = min(y1, y2) + inset, max(y1, y2) - inset
-        columns = max(1, int((x2 - x1 - size) / pitch + 1e-6) + 1)
-        rows = max(1, int((y2 - y1 - size) / pitch + 1e-6) + 1)
-        x0 = (x1 + x2) / 2 - ((columns - 1) * pitch + size) / 2
-        y0 = (y1 + y2) / 2 - ((rows - 1) * pitch + size) / 2
-        for column in range(columns):
-            for row in range(rows):
-                x = x0 + column * pitch
-                y = y0 + row * pitch
-                self.box(spec, x, y, x + size, y + size, cell)
-
-    def pcell(self, name, params, x=0.0, y=0.0, rotation=0, cell=None):
-        device = self.layout.create_cell(name, "SG13_dev", params)
-        if device is None:
-            raise RuntimeError(f"no PCell {name}")
-        (cell or self.cell).insert(db.DCellInstArray(
-            device.cell_index(), db.DTrans(rotation, False, db.DVector(x, y))))
-        return device
-
-    def stack(self, bottom, top, x1, y1, x2, y2, cell=None):
-        metals = [M1, M2, M3, M4, M5]
-        cuts = [V1, V2, V3, V4]
-        for index in range(metals.index(bottom), metals.index(top) + 1):
-            self.box(metals[index], x1, y1, x2, y2, cell)
-        for index in range(metals.index(bottom), metals.index(top)):
-            self.vias(cuts[index], x1, y1, x2, y2, cell=cell)
-
-
 def mos_fingers(params):
     ng = int(params["ng"])
     width = float(params["w"].rstrip("u")) / ng
@@ -122,7 +65,7 @@ def mos_fingers(params):
 
 def draw_mos(drawing, cell, kind, params):
     # gate, even strips and odd strips end on Metal2 pads right of the device
-    drawing.pcell(kind, params, cell=cell)
+    drawing.place(drawing.pcell(kind, **params), 0.0, 0.0, cell=cell)
     ng, height = mos_fingers(params)
     right = 0.3 + ng * 0.51
     strips = [0.07 + 0.51 * index for index in range(ng + 1)]
@@ -152,20 +95,20 @@ def draw_mos(drawing, cell, kind, params):
         "odd": (right + 1.5, height + 1.15),
     }
     for x, y in pads.values():
-        drawing.vias(V1, x - 0.15, y - 0.15, x + 0.15, y + 0.15, inset=0.055, cell=cell)
+        drawing.cuts(V1, x - 0.15, y - 0.15, x + 0.15, y + 0.15, inset=0.055, cell=cell)
         drawing.box(M2, x - 0.15, y - 0.2, x + 0.15, y + 0.2, cell)
     return pads, right + 1.75
 
 
 def draw_switch(drawing, layout, dummy):
     cell = layout.create_cell("zt_bank_dummy_switch" if dummy else "zt_bank_switch")
-    drawing.pcell("nmos", {"w": "8u", "l": "0.13u", "ng": "4"}, cell=cell)
+    drawing.place(drawing.pcell("nmos", w="8u", l="0.13u", ng="4"), 0.0, 0.0, cell=cell)
     strips = [0.07 + 0.51 * index for index in range(5)]
 
     drawing.box(POLY, -0.75, -0.5, 2.0, -0.15, cell)
     drawing.box(CONT, -0.62, -0.41, -0.46, -0.25, cell)
     drawing.box(M1, -0.9, -0.75, -0.35, -0.05, cell)
-    drawing.vias(V1, -0.775, -0.55, -0.475, -0.25, inset=0.055, cell=cell)
+    drawing.cuts(V1, -0.775, -0.55, -0.475, -0.25, inset=0.055, cell=cell)
 
     for index, x in enumerate(strips):
         if index % 2 == 0:
@@ -175,13 +118,13 @@ def draw_switch(drawing, layout, dummy):
     drawing.box(M1, 0.07, -1.9, 2.27, -0.9, cell)
     drawing.box(M1, 0.07, 2.9, 2.27, 3.9, cell)
     if dummy:
-        drawing.vias(V1, 0.07, -1.9, 2.27, -0.9, cell=cell)
-        drawing.vias(V1, 0.07, 2.9, 2.27, 3.9, cell=cell)
+        drawing.cuts(V1, 0.07, -1.9, 2.27, -0.9, inset=INSET, cell=cell)
+        drawing.cuts(V1, 0.07, 2.9, 2.27, 3.9, inset=INSET, cell=cell)
     else:
-        drawing.stack(M1, M4, 0.07, -1.9, 2.27, -0.9, cell)
-        drawing.stack(M1, M4, 0.07, 2.9, 2.27, 3.9, cell)
-        drawing.vias(V4, 0.07, -1.9, 2.27, -0.9, cell=cell)
-        drawing.vias(V4, 0.07, 2.9, 2.27, 3.9, cell=cell)
+        drawing.stack(0.07, -1.9, 2.27, -0.9, M1, M4, cell, INSET)
+        drawing.stack(0.07, 2.9, 2.27, 3.9, M1, M4, cell, INSET)
+        drawing.cuts(V4, 0.07, -1.9, 2.27, -0.9, inset=INSET, cell=cell)
+        drawing.cuts(V4, 0.07, 2.9, 2.27, 3.9, inset=INSET, cell=cell)
     return cell
 
 
@@ -191,35 +134,35 @@ def draw_unit(drawing, layout, dummy):
     switch = draw_switch(drawing, layout, dummy)
     cell.insert(db.DCellInstArray(switch.cell_index(), db.DTrans(1, False, db.DVector(1.0, 1.9))))
 
-    drawing.pcell("cmim", {"w": "5.2u", "l": "5.6u"}, -8.2, 0.0, cell=cell)
-    drawing.pcell("cmim", {"w": "5.2u", "l": "5.6u"}, 3.0, 0.0, cell=cell)
+    drawing.place(drawing.pcell("cmim", w="5.2u", l="5.6u"), -8.2, 0.0, cell=cell)
+    drawing.place(drawing.pcell("cmim", w="5.2u", l="5.6u"), 3.0, 0.0, cell=cell)
 
     # gate pad at x 1.05 to 1.75, y 1.0 to 1.55 once rotated
     drawing.box(M2, 1.25, 1.0, 1.55, 1.6, cell)
 
     # pull-down left of the switch, gate on the drive pad, drain on the p strap
-    drawing.pcell("nmos", {"w": "0.5u", "l": "0.13u", "ng": "1"}, -1.7, 0.0, cell=cell)
+    drawing.place(drawing.pcell("nmos", w="0.5u", l="0.13u", ng="1"), -1.7, 0.0, cell=cell)
     drawing.box(POLY, -1.36, 0.6, -1.23, 1.0, cell)
     drawing.box(POLY, -1.445, 0.98, -1.145, 1.28, cell)
     drawing.box(CONT, -1.375, 1.05, -1.215, 1.21, cell)
     drawing.box(M1, -1.445, 0.98, -1.145, 1.28, cell)
-    drawing.vias(V1, -1.445, 0.98, -1.145, 1.28, inset=0.055, cell=cell)
+    drawing.cuts(V1, -1.445, 0.98, -1.145, 1.28, inset=0.055, cell=cell)
     drawing.box(M2, -1.445, 0.98, 1.55, 1.28, cell)
     drawing.box(M1, -2.0, 0.0, -1.47, 0.5, cell)
     drawing.box(M1, -2.0, 0.0, -1.72, 2.2, cell)
     drawing.box(M1, -1.19, -0.5, -0.89, 0.05, cell)
-    drawing.vias(V1, -1.19, -0.5, -0.89, -0.15, inset=0.055, cell=cell)
+    drawing.cuts(V1, -1.19, -0.5, -0.89, -0.15, inset=0.055, cell=cell)
 
     # plate resistors, turned to lie along x with the body from -8.5 to 8.5
     for y in (RESISTOR_P, RESISTOR_N):
-        drawing.pcell("rhigh", {"w": "0.5u", "l": "17u", "b": "0"}, 8.5, y, rotation=1, cell=cell)
+        drawing.place(drawing.pcell("rhigh", w="0.5u", l="17u", b="0"), 8.5, y, 90, cell=cell)
     for x, y in ((-8.78, RESISTOR_P), (8.78, RESISTOR_P), (-8.78, RESISTOR_N)):
-        drawing.vias(V1, x - 0.15, y, x + 0.15, y + 0.5, inset=0.055, cell=cell)
+        drawing.cuts(V1, x - 0.15, y, x + 0.15, y + 0.5, inset=0.055, cell=cell)
         drawing.box(M2, x - 0.15, y, x + 0.15, y + 0.5, cell)
 
     # the n resistor's plate end steps in on Metal1 to clear the p resistor's drop
     drawing.box(M1, 7.4, RESISTOR_N + 0.02, 8.91, RESISTOR_N + 0.48, cell)
-    drawing.vias(V1, 7.4, RESISTOR_N, 7.7, RESISTOR_N + 0.5, inset=0.055, cell=cell)
+    drawing.cuts(V1, 7.4, RESISTOR_N, 7.7, RESISTOR_N + 0.5, inset=0.055, cell=cell)
 
     # drops to the channel below
     drawing.box(M2, 1.25, DROP_TOP, 1.55, 1.0, cell)
@@ -240,9 +183,9 @@ def draw_unit(drawing, layout, dummy):
     else:
         # plate ends up to the cap plates
         drawing.box(M2, -8.93, RESISTOR_P, -8.63, -0.3, cell)
-        drawing.stack(M2, M5, -8.95, -1.0, -8.55, -0.3, cell)
+        drawing.stack(-8.95, -1.0, -8.55, -0.3, M2, M5, cell, INSET)
         drawing.box(M2, 7.4, RESISTOR_N, 7.7, -0.3, cell)
-        drawing.stack(M2, M5, 7.35, -1.0, 7.75, -0.3, cell)
+        drawing.stack(7.35, -1.0, 7.75, -0.3, M2, M5, cell, INSET)
         drawing.box(M5, -2.9, 1.87, -1.9, 4.27, cell)
         drawing.box(M5, 1.9, 1.87, 2.9, 4.27, cell)
     return cell
@@ -271,10 +214,10 @@ def drop(drawing, x, y_from, line, metal):
     half = STUB_WIDTH / 2
     if metal == M2:
         drawing.box(M2, x - half, min(y_from, y1), x + half, max(y_from, y2))
-        drawing.vias(V2, x - half, y1, x + half, y2, inset=0.055)
+        drawing.cuts(V2, x - half, y1, x + half, y2, inset=0.055)
     else:
         drawing.box(M4, x - 0.25, min(y_from, y1), x + 0.25, max(y_from, y2))
-        drawing.vias(V3, x - 0.25, y1, x + 0.25, y2, inset=0.055)
+        drawing.cuts(V3, x - 0.25, y1, x + 0.25, y2, inset=0.055)
 
 
 def place_mos(drawing, layout, cell, kind, params, x, y):
@@ -343,9 +286,9 @@ def draw_bank(layout):
             cell.insert(db.DCellInstArray(target.cell_index(), db.DTrans(mirror, db.DVector(x0, y0))))
 
             tie = (y1 + y2) / 2
-            drawing.pcell("ptap1", {"w": "1u", "l": "1u"}, x0 - 0.5, tie - 0.5)
-            drawing.stack(M1, M2, x0 - 0.42, tie - 0.42, x0 + 0.42, tie + 0.42)
-            drawing.vias(V2, x0 - 0.15, y1, x0 + 0.15, y2, inset=0.055)
+            drawing.place(drawing.pcell("ptap1", w="1u", l="1u"), x0 - 0.5, tie - 0.5)
+            drawing.stack(x0 - 0.42, tie - 0.42, x0 + 0.42, tie + 0.42, M1, M2, enclosure=INSET)
+            drawing.cuts(V2, x0 - 0.15, y1, x0 + 0.15, y2, inset=0.055)
 
             drops = DUMMY_DROPS if bit == "d" else UNIT_DROPS
             for x, net in drops:
@@ -356,7 +299,7 @@ def draw_bank(layout):
                 continue
             for side, x in PLATE_LABELS.items():
                 name = f"plate_{side}{bit}{suffixes[(row, column)]}"
-                drawing.text((M5[0], TEXT), name, x0 + sign * x, y0 - 0.3)
+                drawing.label(M5, name, x0 + sign * x, y0 - 0.3)
 
     # tank top plates: p straps join above the array, n straps below it
     strap_top = rows[-1] + 5.5 + BAR_GAP
@@ -384,10 +327,10 @@ def draw_bank(layout):
     pad_right = (columns[-1] + 8.5, middle - 3.5, columns[-1] + 8.5 + 7.0, middle + 3.5)
     for name, (x1, y1, x2, y2) in (("outp", pad_left), ("outn", pad_right)):
         drawing.box(TM1, x1, y1, x2, y2)
-        drawing.box((TM1[0], PIN), x1, y1, x2, y2)
-        drawing.text((TM1[0], PIN), name, (x1 + x2) / 2, (y1 + y2) / 2)
-        drawing.text((TM1[0], TEXT), name, (x1 + x2) / 2, (y1 + y2) / 2)
-        pins[name] = ((TM1[0], PIN), db.DBox(x1, y1, x2, y2))
+        drawing.box(TM1, x1, y1, x2, y2, datatype=PIN)
+        drawing.label(TM1, name, (x1 + x2) / 2, (y1 + y2) / 2, PIN)
+        drawing.label(TM1, name, (x1 + x2) / 2, (y1 + y2) / 2)
+        pins[name] = (TM1, db.DBox(x1, y1, x2, y2))
 
     # bias row between the array and the bias channel, reaching down on Metal2
     channel_bottom = min(y1 for y1, _ in channels[0].values())
@@ -404,7 +347,7 @@ def draw_bank(layout):
             drawing.box(M4, x - 0.2, bias_lines[name][0], x + 0.2, reached[-1][0][name][1])
             for lines, reach in reached + [(bias_lines, bias_reach)]:
                 y1, y2 = lines[name]
-                drawing.vias(V3, x - 0.2, y1, x + 0.2, y2, inset=0.055)
+                drawing.cuts(V3, x - 0.2, y1, x + 0.2, y2, inset=0.055)
                 touch(reach, name, x)
 
     upper = []
@@ -431,8 +374,8 @@ def draw_bank(layout):
             if kind == "ptap" and nwell_end is None:
                 nwell_end = x - 0.5
                 x += 0.6
-            drawing.pcell(f"{kind}1", {"w": "1u", "l": "1u"}, x, mos_base + 0.5)
-            drawing.stack(M1, M2, x + 0.08, mos_base + 0.58, x + 0.92, mos_base + 1.42)
+            drawing.place(drawing.pcell(f"{kind}1", w="1u", l="1u"), x, mos_base + 0.5)
+            drawing.stack(x + 0.08, mos_base + 0.58, x + 0.92, mos_base + 1.42, M1, M2, enclosure=INSET)
             drop(drawing, x + 0.5, mos_base + 0.6, bias_lines["vss" if kind == "ptap" else "vreg"], M2)
             x += 1.6
             continue
@@ -452,12 +395,12 @@ def draw_bank(layout):
         width = 1.0 if name in ("vreg", "vss") else 0.5
         y1, y2 = bias_lines[name]
         drawing.box(M4, x, bottom, x + width, y2)
-        drawing.vias(V3, x, y1, x + width, y2, inset=0.055)
-        drawing.stack(M2, M4, x, bottom, x + width, bottom + 1.0)
-        drawing.box((M2[0], PIN), x, bottom, x + width, bottom + 1.0)
-        drawing.text((M2[0], PIN), name, x + width / 2, bottom + 0.5)
-        drawing.text((M2[0], TEXT), name, x + width / 2, bottom + 0.5)
-        pins[name] = ((M2[0], PIN), db.DBox(x, bottom, x + width, bottom + 1.0))
+        drawing.cuts(V3, x, y1, x + width, y2, inset=0.055)
+        drawing.stack(x, bottom, x + width, bottom + 1.0, M2, M4, enclosure=INSET)
+        drawing.box(M2, x, bottom, x + width, bottom + 1.0, datatype=PIN)
+        drawing.label(M2, name, x + width / 2, bottom + 0.5, PIN)
+        drawing.label(M2, name, x + width / 2, bottom + 0.5)
+        pins[name] = (M2, db.DBox(x, bottom, x + width, bottom + 1.0))
         touch(bias_reach, name, x + width / 2, width / 2)
         x += width + 1.0
     for lines, reach in zip(channels, reaches):
@@ -467,23 +410,6 @@ def draw_bank(layout):
     # probe labels on the bias channel
     for name in PROBES:
         y1, y2 = bias_lines[name]
-        drawing.text((M3[0], TEXT), name, min(bias_reach[name]) + 0.05, (y1 + y2) / 2)
+        drawing.label(M3, name, min(bias_reach[name]) + 0.05, (y1 + y2) / 2)
 
     return cell, pins
-
-
-def main():
-    layout = db.Layout()
-    layout.technology_name = "sg13g2"
-    layout.dbu = 0.001
-    cell, pins = draw_bank(layout)
-    box = cell.dbbox()
-    print(f"zt_bank {box.width():.2f} x {box.height():.2f} um, {box}")
-    for name, (spec, pin) in pins.items():
-        print(f"  {name:6s} {spec[0]}/{spec[1]} {pin}")
-    os.makedirs("build/layout", exist_ok=True)
-    layout.write("build/layout/zt_bank.gds")
-
-
-if __name__ == "__main__":
-    main()

@@ -1,100 +1,9 @@
-import os
-
 import klayout.db as db
 
-LAYERS = {
-    "Activ": (1, 0),
-    "GatPoly": (5, 0),
-    "Cont": (6, 0),
-    "Metal1": (8, 0),
-    "Metal2": (10, 0),
-    "pSD": (14, 0),
-    "Via1": (19, 0),
-    "Via2": (29, 0),
-    "Metal3": (30, 0),
-    "NWell": (31, 0),
-    "Via3": (49, 0),
-    "Metal4": (50, 0),
-    "Via4": (66, 0),
-    "Metal5": (67, 0),
-    "TopVia1": (125, 0),
-    "TopMetal1": (126, 0),
-}
-METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
-VIAS = {
-    "Via1": (0.19, 0.29, 0.05),
-    "Via2": (0.19, 0.29, 0.05),
-    "Via3": (0.19, 0.29, 0.05),
-    "Via4": (0.19, 0.29, 0.05),
-    "TopVia1": (0.42, 0.42, 0.42),
-}
-VIA_BETWEEN = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
-PIN = 2
-TEXT = 25
+from drawing import LAYERS, PIN, Drawing
 
 CENTRE = 29.5
 WIDTH = 59.0
-
-
-def snap(value):
-    return round(value / 0.005) * 0.005
-
-
-class Drawing:
-    def __init__(self, layout, cell):
-        self.layout = layout
-        self.cell = cell
-        self.variants = {}
-
-    def layer(self, name, datatype=None):
-        number, drawing = LAYERS[name]
-        return self.layout.layer(number, drawing if datatype is None else datatype)
-
-    def box(self, name, x0, y0, x1, y1, datatype=None):
-        shape = db.DBox(snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1)))
-        self.cell.shapes(self.layer(name, datatype)).insert(shape)
-        return shape
-
-    def label(self, name, text, x, y, datatype=TEXT):
-        self.cell.shapes(self.layer(name, datatype)).insert(db.DText(text, snap(x), snap(y)))
-
-    def pcell(self, name, **params):
-        key = (name, tuple(sorted(params.items())))
-        if key not in self.variants:
-            variant = self.layout.create_cell(name, "SG13_dev", params)
-            if variant is None:
-                raise RuntimeError("no PCell " + name)
-            self.variants[key] = variant.cell_index()
-        return self.variants[key]
-
-    def place(self, index, x, y, rotation=0):
-        trans = db.DCplxTrans(1.0, rotation, False, db.DVector(snap(x), snap(y)))
-        self.cell.insert(db.DCellInstArray(index, trans))
-
-    def cuts(self, name, x0, y0, x1, y1, size, space):
-        pitch = size + space
-        columns = max(1, int((x1 - x0 - size) / pitch + 1e-6) + 1)
-        rows = max(1, int((y1 - y0 - size) / pitch + 1e-6) + 1)
-        left = (x0 + x1) / 2 - ((columns - 1) * pitch + size) / 2
-        bottom = (y0 + y1) / 2 - ((rows - 1) * pitch + size) / 2
-        for column in range(columns):
-            for row in range(rows):
-                x = snap(left + column * pitch)
-                y = snap(bottom + row * pitch)
-                self.box(name, x, y, x + size, y + size)
-
-    def stack(self, x0, y0, x1, y1, bottom, top):
-        first = METALS.index(bottom)
-        last = METALS.index(top)
-        for level in range(first, last + 1):
-            self.box(METALS[level], x0, y0, x1, y1)
-        for level in range(first, last):
-            via = VIA_BETWEEN[level]
-            size, space, enclosure = VIAS[via]
-            self.cuts(via, x0 + enclosure, y0 + enclosure, x1 - enclosure, y1 - enclosure, size, space)
-
-    def contacts(self, x0, y0, x1, y1):
-        self.cuts("Cont", x0, y0, x1, y1, 0.16, 0.2)
 
 
 class Device:
@@ -161,7 +70,7 @@ def gate_strap(draw, device, first, last, side, contacts, extend_left=0.0, exten
 
 def stripe_via(draw, x, y0, y1):
     draw.box("Metal1", x - 0.13, y0, x + 0.13, y1)
-    draw.cuts("Via1", x - 0.095, y0 + 0.05, x + 0.095, y1 - 0.05, 0.19, 0.29)
+    draw.cuts("Via1", x - 0.095, y0 + 0.05, x + 0.095, y1 - 0.05, 0.19, 0.48)
 
 
 def ptap(draw, x0, x1, y0, y1):
@@ -215,7 +124,7 @@ def draw_core(layout):
 
     def pin(name, metal, x0, y0, x1, y1):
         shape = draw.box(metal, x0, y0, x1, y1)
-        draw.box(metal, x0, y0, x1, y1, PIN)
+        draw.box(metal, x0, y0, x1, y1, datatype=PIN)
         draw.label(metal, name, shape.center().x, shape.center().y, PIN)
         draw.label(metal, name, shape.center().x, shape.center().y)
         pins[name] = (LAYERS[metal], shape)
@@ -264,7 +173,7 @@ def draw_core(layout):
                 left = row.stripe(2 * first + 1) - 0.25
                 right = row.stripe(2 * last + 1) + 0.25
                 draw.box("Metal2", left, y + 2.2, right, bar[1])
-                draw.cuts("Via1", left + 0.1, bar[0] + 0.1, right - 0.1, bar[1] - 0.1, 0.19, 0.29)
+                draw.cuts("Via1", left + 0.1, bar[0] + 0.1, right - 0.1, bar[1] - 0.1, 0.19, 0.48)
                 draw.stack(CENTRE - 0.4, y + 2.3, CENTRE + 0.4, bar[1] - 0.05, "Metal2", "Metal3")
                 draw.label("Metal2", "reference", (left + right) / 2, y + 3.0)
             if first == 0:
@@ -332,13 +241,13 @@ def draw_core(layout):
         stripe_via(draw, centre, pair_y + 2.45, pair_y + 2.95)
         bar = near if net == "outp" else far
         draw.box("Metal2", centre - 0.15, pair_y + 2.4, centre + 0.15, bar[1])
-        draw.cuts("Via2", centre - 0.095, bar[0] + 0.1, centre + 0.095, bar[1] - 0.1, 0.19, 0.29)
+        draw.cuts("Via2", centre - 0.095, bar[0] + 0.1, centre + 0.095, bar[1] - 0.1, 0.19, 0.48)
 
         gate_strap(draw, pair, 2 * position, 2 * position + 1, "bottom", [])
         draw.box("Cont", centre - 0.08, pair_y - 0.48, centre + 0.08, pair_y - 0.32)
         gate_bar = gate_near if net == "outp" else gate_far
         draw.box("Metal1", centre - 0.13, gate_bar[0] + 0.2, centre + 0.13, pair_y - 0.27)
-        draw.cuts("Via1", centre - 0.095, gate_bar[0] + 0.3, centre + 0.095, gate_bar[1] - 0.3, 0.19, 0.29)
+        draw.cuts("Via1", centre - 0.095, gate_bar[0] + 0.3, centre + 0.095, gate_bar[1] - 0.3, 0.19, 0.48)
         if net == "outp":
             first_near_gate = centre if first_near_gate is None else first_near_gate
         else:
@@ -489,7 +398,7 @@ def draw_core(layout):
     draw.place(cap, 3.0, 2.0)
     draw.box("TopMetal1", 2.2, 26.0, 5.2, 31.0)
     draw.box("Metal5", 2.2, 29.2, 5.2, 30.8)
-    draw.cuts("TopVia1", 2.62, 29.62, 4.78, 30.38, 0.42, 0.42)
+    draw.cuts("TopVia1", 2.62, 29.62, 4.78, 30.38, 0.42, 0.84)
     draw.stack(gate_left[0] - 0.1, 29.2, gate_left[1] + 0.1, 30.8, "Metal2", "Metal5")
     draw.box("Metal5", vss_left[0], 4.0, 3.0, 8.0)
     draw.stack(vss_left[0], 4.0, vss_left[1] + 0.2, 8.0, "Metal2", "Metal5")
@@ -500,16 +409,3 @@ def draw_core(layout):
     cell.transform(shift)
     pins = {name: (layer, shape.transformed(shift)) for name, (layer, shape) in pins.items()}
     return cell, pins
-
-
-if __name__ == "__main__":
-    layout = db.Layout()
-    layout.dbu = 0.001
-    layout.technology_name = "sg13g2"
-    cell, pins = draw_core(layout)
-    os.makedirs("build/layout", exist_ok=True)
-    layout.write("build/layout/zt_core.gds")
-    box = cell.dbbox()
-    print("zt_core %.2f x %.2f um" % (box.width(), box.height()))
-    for name, (layer, shape) in sorted(pins.items()):
-        print(name, layer, shape)

@@ -6,103 +6,77 @@ import klayout.db as db
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from bank import draw_bank  # noqa: E402
 from core import draw_core  # noqa: E402
-
-LAYERS = {
-    "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0),
-    "TopMetal1": (126, 0), "TopMetal2": (134, 0),
-    "Via1": (19, 0), "Via2": (29, 0), "Via3": (49, 0), "Via4": (66, 0),
-    "TopVia1": (125, 0), "TopVia2": (133, 0),
-}
-TEXT = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25), "Metal4": (50, 25),
-        "Metal5": (67, 25), "TopMetal1": (126, 25), "TopMetal2": (134, 25)}
-PIN = {name: (number, 2) for name, (number, _) in LAYERS.items() if name.startswith(("Metal", "Top"))}
+from drawing import Drawing  # noqa: E402
 
 
-def layer(layout, name):
-    return layout.layer(*LAYERS[name])
+def device(draw, pcell, x, y, rotation=0, mirror=False, **params):
+    draw.place(draw.pcell(pcell, **params), x, y, rotation, mirror=mirror)
 
 
-def box(cell, name, left, bottom, right, top):
-    cell.shapes(layer(cell.layout(), name)).insert(db.DBox(left, bottom, right, top))
-
-
-def label(cell, name, text, x, y, pin=None):
-    layout = cell.layout()
-    cell.shapes(layout.layer(*TEXT[name])).insert(db.DText(text, x, y))
-    if pin is not None:
-        cell.shapes(layout.layer(*PIN[name])).insert(pin)
-
-
-def device(cell, pcell, x, y, rotation=0, mirror=False, **params):
-    layout = cell.layout()
-    child = layout.create_cell(pcell, "SG13_dev", params)
-    cell.insert(db.DCellInstArray(child.cell_index(), db.DCplxTrans(1, rotation, mirror, x, y)))
-    return child
-
-
-def stack(cell, x, y, bottom, top, columns=2, rows=2):
+def stack(draw, x, y, bottom, top, columns=2, rows=2):
     params = {"b_layer": bottom, "t_layer": top}
     for via in ("vn", "vt1", "vt2"):
         params[via + "_columns"] = columns
         params[via + "_rows"] = rows
-    return device(cell, "via_stack", x, y, **params)
+    device(draw, "via_stack", x, y, **params)
 
 
 def draw_varactor(layout):
     cell = layout.create_cell("zt_varactor")
+    draw = Drawing(layout, cell)
     pins = {}
 
     # coupling capacitors, bottom plate on the tank, top plate on the varactor gate
     for sign in (-1, 1):
         left = -60.0 if sign < 0 else 16.0
-        device(cell, "cmim", left, 24.0, w="44u", l="44u")
+        device(draw, "cmim", left, 24.0, w="44u", l="44u")
         tab = sign * 38.0
-        box(cell, "Metal5", tab - 4.0, 14.0, tab + 4.0, 24.0)
-        stack(cell, tab, 17.0, "Metal5", "TopMetal2", 3, 3)
+        draw.box("Metal5", tab - 4.0, 14.0, tab + 4.0, 24.0)
+        stack(draw, tab, 17.0, "Metal5", "TopMetal2", 3, 3)
 
     # varactor, turned so that each gate stripe faces its coupling capacitor
-    device(cell, "SVaricap", -5.385, 35.0, rotation=90, mirror=True, w="9.74u", l="0.8u", Nx=10)
+    device(draw, "SVaricap", -5.385, 35.0, rotation=90, mirror=True, w="9.74u", l="0.8u", Nx=10)
     for sign in (-1, 1):
         stripe = sign * 5.245
-        box(cell, "Metal1", min(stripe, sign * 11.0), 44.0, max(stripe, sign * 11.0), 48.0)
-        stack(cell, sign * 11.0, 46.0, "Metal1", "TopMetal1", 2, 2)
-        box(cell, "TopMetal1", min(sign * 11.0, sign * 16.2), 44.0, max(sign * 11.0, sign * 16.2), 48.0)
-        label(cell, "Metal1", "gate_p" if sign < 0 else "gate_n", sign * 8.0, 46.0)
+        draw.box("Metal1", min(stripe, sign * 11.0), 44.0, max(stripe, sign * 11.0), 48.0)
+        stack(draw, sign * 11.0, 46.0, "Metal1", "TopMetal1", 2, 2)
+        draw.box("TopMetal1", min(sign * 11.0, sign * 16.2), 44.0, max(sign * 11.0, sign * 16.2), 48.0)
+        draw.label("Metal1", "gate_p" if sign < 0 else "gate_n", sign * 8.0, 46.0)
 
     # gate bias resistors to the vss rail
     for sign in (-1, 1):
-        device(cell, "rhigh", sign * 8.0 - 0.25, 22.0, w="0.5u", l="11u", b="0")
-        box(cell, "Metal1", sign * 8.0 - 0.25, 33.0, sign * 8.0 + 0.25, 44.5)
-        box(cell, "Metal1", sign * 8.0 - 0.25, 16.0, sign * 8.0 + 0.25, 22.0)
-    device(cell, "ptap1", -11.0, 16.5, w="22u", l="1u")
-    box(cell, "Metal1", -12.0, 16.0, 12.0, 18.0)
-    label(cell, "Metal1", "vss", 0.0, 17.0, db.DBox(-12.0, 16.0, 12.0, 18.0))
+        device(draw, "rhigh", sign * 8.0 - 0.25, 22.0, w="0.5u", l="11u", b="0")
+        draw.box("Metal1", sign * 8.0 - 0.25, 33.0, sign * 8.0 + 0.25, 44.5)
+        draw.box("Metal1", sign * 8.0 - 0.25, 16.0, sign * 8.0 + 0.25, 22.0)
+    device(draw, "ptap1", -11.0, 16.5, w="22u", l="1u")
+    draw.box("Metal1", -12.0, 16.0, 12.0, 18.0)
+    draw.label("Metal1", "vss", 0.0, 17.0, pin=db.DBox(-12.0, 16.0, 12.0, 18.0))
 
     # well control under the region, out to the right-hand corridor
-    box(cell, "Metal1", -0.4, 29.0, 0.4, 35.5)
-    stack(cell, 0.0, 29.6, "Metal1", "Metal3", 2, 2)
-    box(cell, "Metal3", -0.4, -6.5, 0.4, 30.0)
-    box(cell, "Metal3", -0.4, -6.5, 57.0, -5.5)
+    draw.box("Metal1", -0.4, 29.0, 0.4, 35.5)
+    stack(draw, 0.0, 29.6, "Metal1", "Metal3", 2, 2)
+    draw.box("Metal3", -0.4, -6.5, 0.4, 30.0)
+    draw.box("Metal3", -0.4, -6.5, 57.0, -5.5)
 
     # trim capacitors laid opposite ways, so each side sees one top and one bottom plate
     for sign, depth in ((-1, -2.0), (1, 6.0)):
         centre = sign * 4.0
-        device(cell, "cmim", centre - 2.0, 10.0, w="4u", l="4u")
-        stack(cell, centre, 12.0, "TopMetal1", "TopMetal2", 2, 2)
-        box(cell, "Metal5", centre - 1.25, depth, centre + 1.25, 10.0)
-        stack(cell, centre, depth, "Metal5", "TopMetal2", 2, 2)
+        device(draw, "cmim", centre - 2.0, 10.0, w="4u", l="4u")
+        stack(draw, centre, 12.0, "TopMetal1", "TopMetal2", 2, 2)
+        draw.box("Metal5", centre - 1.25, depth, centre + 1.25, 10.0)
+        stack(draw, centre, depth, "Metal5", "TopMetal2", 2, 2)
 
     # tank nodes on TopMetal2
     for sign, name in ((-1, "outp"), (1, "outn")):
         lower = (4.0, 8.0) if sign < 0 else (-4.0, 0.0)
-        box(cell, "TopMetal2", min(sign * 40.0, sign * 2.07), 10.07, max(sign * 40.0, sign * 2.07), 13.93)
-        box(cell, "TopMetal2", min(sign * 40.0, -sign * 5.93), lower[0], max(sign * 40.0, -sign * 5.93), lower[1])
+        draw.box("TopMetal2", min(sign * 40.0, sign * 2.07), 10.07, max(sign * 40.0, sign * 2.07), 13.93)
+        draw.box("TopMetal2", min(sign * 40.0, -sign * 5.93), lower[0], max(sign * 40.0, -sign * 5.93), lower[1])
         tap = db.DBox(min(sign * 41.0, sign * 35.0), lower[0], max(sign * 41.0, sign * 35.0), 20.0)
-        box(cell, "TopMetal2", tap.left, tap.bottom, tap.right, tap.top)
-        label(cell, "TopMetal2", name, tap.center().x, 17.0, tap)
-        pins[name] = (PIN["TopMetal2"], tap)
-    pins["vctrl"] = (PIN["Metal3"], db.DBox(55.0, -6.5, 57.0, -5.5))
-    pins["vss"] = (PIN["Metal1"], db.DBox(-12.0, 16.0, 12.0, 18.0))
+        draw.box("TopMetal2", tap.left, tap.bottom, tap.right, tap.top)
+        draw.label("TopMetal2", name, tap.center().x, 17.0, pin=tap)
+        pins[name] = ("TopMetal2", tap)
+    pins["vctrl"] = ("Metal3", db.DBox(55.0, -6.5, 57.0, -5.5))
+    pins["vss"] = ("Metal1", db.DBox(-12.0, 16.0, 12.0, 18.0))
     return cell, pins
 
 
@@ -111,13 +85,14 @@ def place(top, cell, x, y):
     return lambda name, pins: pins[name][1].moved(db.DVector(x, y))
 
 
-def port(top, name, metal, shape):
-    box(top, metal, shape.left, shape.bottom, shape.right, shape.top)
-    label(top, metal, name, shape.center().x, shape.center().y, shape)
+def port(draw, name, metal, shape):
+    draw.box(metal, shape.left, shape.bottom, shape.right, shape.top)
+    draw.label(metal, name, shape.center().x, shape.center().y, pin=shape)
 
 
 def draw_osc(layout):
     top = layout.create_cell("zt_osc")
+    draw = Drawing(layout, top)
 
     # core at the bottom, bank above it, varactor and coupling capacitors on top
     core, core_pins = draw_core(layout)
@@ -132,13 +107,13 @@ def draw_osc(layout):
     # tank buses on TopMetal2, from the spiral ports at the top edge down to the pair's drains
     for sign, name in ((-1, "outp"), (1, "outn")):
         outer, inner = sign * 44.0, sign * 36.0
-        box(top, "TopMetal2", min(outer, inner), 63.3, max(outer, inner), height)
+        draw.box("TopMetal2", min(outer, inner), 63.3, max(outer, inner), height)
         pad = core_at(name, core_pins)
-        box(top, "TopMetal2", min(pad.left, outer), pad.bottom, max(pad.right, outer), pad.top)
-        stack(top, pad.center().x, pad.center().y, "TopMetal1", "TopMetal2", 3, 3)
+        draw.box("TopMetal2", min(pad.left, outer), pad.bottom, max(pad.right, outer), pad.top)
+        stack(draw, pad.center().x, pad.center().y, "TopMetal1", "TopMetal2", 3, 3)
         pad = bank_at(name, bank_pins)
-        stack(top, pad.center().x, pad.center().y, "TopMetal1", "TopMetal2", 3, 3)
-        port(top, name, "TopMetal2", db.DBox(min(outer, inner), height - 2.0, max(outer, inner), height))
+        stack(draw, pad.center().x, pad.center().y, "TopMetal1", "TopMetal2", 3, 3)
+        port(draw, name, "TopMetal2", db.DBox(min(outer, inner), height - 2.0, max(outer, inner), height))
 
     # bank controls and supplies, down the right-hand side of the core
     bottom = -8.0
@@ -147,45 +122,45 @@ def draw_osc(layout):
         track = 82.0 - 1.5 * index
         column = 35.0 + 1.5 * (5 - index)
         x = pin.center().x
-        box(top, "Metal2", x - 0.25, track - 0.25, x + 0.25, pin.top)
-        stack(top, x, track, "Metal2", "Metal3", 1, 1)
-        box(top, "Metal3", x, track - 0.25, column, track + 0.25)
-        stack(top, column, track, "Metal2", "Metal3", 1, 1)
+        draw.box("Metal2", x - 0.25, track - 0.25, x + 0.25, pin.top)
+        stack(draw, x, track, "Metal2", "Metal3", 1, 1)
+        draw.box("Metal3", x, track - 0.25, column, track + 0.25)
+        stack(draw, column, track, "Metal2", "Metal3", 1, 1)
         end = -6.5 if name == "vss" else bottom
-        box(top, "Metal2", column - 0.25, end, column + 0.25, track)
+        draw.box("Metal2", column - 0.25, end, column + 0.25, track)
         if name.startswith("band"):
-            port(top, name, "Metal2", db.DBox(column - 0.25, bottom, column + 0.25, bottom + 1.0))
+            port(draw, name, "Metal2", db.DBox(column - 0.25, bottom, column + 0.25, bottom + 1.0))
 
     # vreg: the core's pin joins the bank's feed under the core
     pin = core_at("vreg", core_pins)
-    box(top, "Metal3", pin.left, -3.0, pin.right, pin.bottom)
-    box(top, "Metal3", pin.left, -3.0, 36.75, -2.2)
-    stack(top, 36.5, -2.6, "Metal2", "Metal3", 1, 1)
-    port(top, "vreg", "Metal2", db.DBox(36.25, bottom, 36.75, bottom + 1.0))
+    draw.box("Metal3", pin.left, -3.0, pin.right, pin.bottom)
+    draw.box("Metal3", pin.left, -3.0, 36.75, -2.2)
+    stack(draw, 36.5, -2.6, "Metal2", "Metal3", 1, 1)
+    port(draw, "vreg", "Metal2", db.DBox(36.25, bottom, 36.75, bottom + 1.0))
 
     # vss strap on Metal4 under the core, fed from the left-hand corridor
-    box(top, "Metal4", -58.0, -6.5, 35.25, -4.5)
-    stack(top, 35.0, -5.5, "Metal2", "Metal4", 2, 2)
+    draw.box("Metal4", -58.0, -6.5, 35.25, -4.5)
+    stack(draw, 35.0, -5.5, "Metal2", "Metal4", 2, 2)
     pin = core_at("vss", core_pins)
-    box(top, "Metal2", pin.left, -6.5, pin.right, pin.bottom)
-    stack(top, pin.center().x, -5.5, "Metal2", "Metal4", 2, 2)
+    draw.box("Metal2", pin.left, -6.5, pin.right, pin.bottom)
+    stack(draw, pin.center().x, -5.5, "Metal2", "Metal4", 2, 2)
     rail = varactor_at("vss", varactor_pins)
-    box(top, "Metal3", -57.0, -6.5, -55.0, rail.top - 1.0)
-    stack(top, -56.0, -5.5, "Metal3", "Metal4", 2, 2)
-    box(top, "Metal3", -57.0, rail.bottom + 0.3, rail.left + 1.0, rail.top - 0.3)
-    stack(top, rail.left + 1.0, rail.center().y, "Metal1", "Metal3", 2, 2)
-    port(top, "vss", "Metal4", db.DBox(-58.0, -6.5, -56.0, -4.5))
+    draw.box("Metal3", -57.0, -6.5, -55.0, rail.top - 1.0)
+    stack(draw, -56.0, -5.5, "Metal3", "Metal4", 2, 2)
+    draw.box("Metal3", -57.0, rail.bottom + 0.3, rail.left + 1.0, rail.top - 0.3)
+    stack(draw, rail.left + 1.0, rail.center().y, "Metal1", "Metal3", 2, 2)
+    port(draw, "vss", "Metal4", db.DBox(-58.0, -6.5, -56.0, -4.5))
 
     # well control down the right-hand corridor
     pin = varactor_at("vctrl", varactor_pins)
-    box(top, "Metal3", pin.left, bottom, pin.right, pin.top)
-    port(top, "vctrl", "Metal3", db.DBox(pin.left, bottom, pin.right, bottom + 1.0))
+    draw.box("Metal3", pin.left, bottom, pin.right, pin.top)
+    port(draw, "vctrl", "Metal3", db.DBox(pin.left, bottom, pin.right, bottom + 1.0))
 
     # core enables straight down
     for name, metal in (("en", "Metal2"), ("en_core", "Metal3")):
         pin = core_at(name, core_pins)
-        box(top, metal, pin.left, bottom, pin.right, pin.bottom)
-        port(top, name, metal, db.DBox(pin.left, bottom, pin.right, bottom + 1.0))
+        draw.box(metal, pin.left, bottom, pin.right, pin.bottom)
+        port(draw, name, metal, db.DBox(pin.left, bottom, pin.right, bottom + 1.0))
 
     # one flat cell, because the extraction names nets only from the top cell's labels
     top.flatten(-1, True)
