@@ -10,7 +10,7 @@ KPEX := $(BUILD)/kpex/bin/kpex
 LAYOUT := $(BUILD)/layout/zt_osc.gds
 EXTRACTED := $(BUILD)/extracted/zt_osc.spice
 
-.PHONY: all setup spiral rtl gds layout plot calibrate bench check pytest signoff clean crossings
+.PHONY: all setup spiral rtl gds layout plot calibrate bench check pytest signoff clean crossings mismatch-stress
 
 all: spiral rtl layout
 
@@ -69,6 +69,10 @@ crossings: all
 	signoff sim benches/crossings.toml bands swing --corner $(CROSSING_CORNERS) --samples 0 -j 3 --out $(BUILD)/crossings/bands_swing || status=1; \
 	signoff sim benches/crossings.toml startup --corner $(CROSSING_CORNERS) --at q_ratio=1.0 -j 3 --out $(BUILD)/crossings/startup || status=1; \
 	exit $$status
+
+# device stress at ff_cold with full Q over 8 fixed-seed mismatch samples, run by hand
+mismatch-stress: all
+	signoff sim $(CONFIG) swing --corner ff_cold --at q_ratio=1.0 --samples 8 -j 2 --out $(BUILD)/mismatch_stress
 
 pytest: all
 	$(PYTHON) -m pytest -q tests

@@ -26,11 +26,11 @@ ren_reg en_reg_pin en_reg 1k
 ven_core en_core_pin 0 pwl(0 0 5n 0 5.1n 1.2)
 ren_core en_core_pin en_core 1k
 
-* band code counting down from 15, 8 ns a code from 30 ns
-vband0 band0_pin 0 pulse(0 1.2 30n 50p 50p 7.95n 16n)
-vband1 band1_pin 0 pulse(0 1.2 30n 50p 50p 15.95n 32n)
-vband2 band2_pin 0 pulse(0 1.2 30n 50p 50p 31.95n 64n)
-vband3 band3_pin 0 pulse(0 1.2 30n 50p 50p 63.95n 128n)
+* first trial code 8 from 30 ns; the deck sets each later code as it goes
+vband0 band0_pin 0 pulse(0 0 30n 50p 50p 1u 2u)
+vband1 band1_pin 0 pulse(0 0 30n 50p 50p 1u 2u)
+vband2 band2_pin 0 pulse(0 0 30n 50p 50p 1u 2u)
+vband3 band3_pin 0 pulse(0 1.2 30n 50p 50p 1u 2u)
 rband0 band0_pin band0 1k
 rband1 band1_pin band1 1k
 rband2 band2_pin band2 1k
@@ -50,36 +50,62 @@ print q_ratio_used
 altermod xtop.xosc.xvaractor:dsubw tlevc=1
 save xtop.outp xtop.outn vsupply#branch
 
-* run 1: the largest code still at or above 2.5 GHz, the code the search keeps
-tran 2p 158n 0 10p
-rusage
-let vdiff = v(xtop.outp) - v(xtop.outn)
+* four trials of 8 ns from 30 ns, from bit 3 down, each read over 10 cycles after 3 ns;
+* a bit is kept while the code still runs at or above 2.5 GHz, the search's own rule,
+* and the run stops after each trial so that the next code can be set
 let code = 0
-let step = 0
-while step < 16
-  let t_from = 30n + step * 8n + 3n
+let trial = 3
+let bit3 = 0
+let bit2 = 0
+let bit1 = 0
+let bit0 = 0
+let t_stop = 38n
+stop when time > $&t_stop
+tran 2p 110n 0 10p
+while trial ge 0
+  let t_from = t_stop - 5n
+  let vdiff = v(xtop.outp) - v(xtop.outn)
   meas tran t_a when vdiff=0 rise=1 td=$&t_from
   meas tran t_b when vdiff=0 rise=11 td=$&t_from
-  let f_step = 10 / (t_b - t_a)
-  if (f_step ge 2.5e9) and (code eq 0)
-    let code = 15 - step
+  let f_trial = 10 / (t_b - t_a)
+  let trial_code = code + 2^trial
+  if f_trial ge 2.5e9
+    let code = trial_code
   end
-  let step = step + 1
+  echo "trial code $&trial_code: $&f_trial Hz"
+  let next = code
+  if trial gt 0
+    let next = code + 2^(trial - 1)
+  end
+  let old3 = bit3
+  let old2 = bit2
+  let old1 = bit1
+  let old0 = bit0
+  let bit0 = 1.2 * (next - 2 * floor(next / 2))
+  let bit1 = 1.2 * (floor(next / 2) - 2 * floor(next / 4))
+  let bit2 = 1.2 * (floor(next / 4) - 2 * floor(next / 8))
+  let bit3 = 1.2 * floor(next / 8)
+  if trial eq 3
+    let old3 = 1.2
+  end
+  let t_edge = t_stop + 0.1n
+  alter @vband0[pulse] = [ $&old0 $&bit0 $&t_edge 50p 50p 1u 2u ]
+  alter @vband1[pulse] = [ $&old1 $&bit1 $&t_edge 50p 50p 1u 2u ]
+  alter @vband2[pulse] = [ $&old2 $&bit2 $&t_edge 50p 50p 1u 2u ]
+  alter @vband3[pulse] = [ $&old3 $&bit3 $&t_edge 50p 50p 1u 2u ]
+  delete all
+  let trial = trial - 1
+  if trial ge 0
+    let t_stop = t_stop + 8n
+    stop when time > $&t_stop
+  end
+  resume
 end
-let bit0 = 1.2 * (code - 2 * floor(code / 2))
-let bit1 = 1.2 * (floor(code / 2) - 2 * floor(code / 4))
-let bit2 = 1.2 * (floor(code / 4) - 2 * floor(code / 8))
-let bit3 = 1.2 * floor(code / 8)
-print code
-alter @vband0[pulse] = [ $&bit0 $&bit0 0 50p 50p 1n 2n ]
-alter @vband1[pulse] = [ $&bit1 $&bit1 0 50p 50p 1n 2n ]
-alter @vband2[pulse] = [ $&bit2 $&bit2 0 50p 50p 1n 2n ]
-alter @vband3[pulse] = [ $&bit3 $&bit3 0 50p 50p 1n 2n ]
-
-* run 2: held code, running
-tran 2p 80n 0 10p
 rusage
-meas tran idd_mean avg vsupply#branch from=60n to=80n
+print code
+
+* held code from 62 ns, mean current over 20 ns once the regulator has followed the code step
+meas tran idd_mean avg vsupply#branch from=90n to=110n
 let idd_ma = -idd_mean * 1e3
 print idd_ma
 .endc
