@@ -10,7 +10,8 @@ KPEX := $(BUILD)/kpex/bin/kpex
 LAYOUT := $(BUILD)/layout/zt_osc.gds
 EXTRACTED := $(BUILD)/extracted/zt_osc.spice
 
-.PHONY: all setup spiral rtl gds layout plot calibrate bench check pytest signoff clean crossings mismatch-stress
+.PHONY: all setup spiral rtl gds layout plot calibrate bench check pytest signoff clean crossings mismatch-stress \
+	periods logic flow figures
 
 all: spiral rtl layout
 
@@ -87,3 +88,24 @@ check: pytest signoff
 
 clean:
 	rm -rf $(BUILD)
+
+# the model's ck_p frequency per code at every corner, copied to tests/cases for the logic bench
+PERIODS_JOBS ?= 4
+PERIODS_COMMAND = signoff sim $(CONFIG) model --corner tt,ss_hot,ss_cold,ff_cold -j $(PERIODS_JOBS) --out $(BUILD)/periods
+# a row that misses its limit still leaves the tables; a corner whose bench failed leaves none
+periods: all
+	rm -rf $(BUILD)/periods
+	$(PERIODS_COMMAND) || echo "periods: some model rows miss their limits, see above"
+	$(PYTHON) model/tables.py --runs $(BUILD)/periods/spec/model --out tests/cases --command "$(PERIODS_COMMAND)"
+
+# the search logic's Icarus benches and its stock flow, by hand
+logic: $(BUILD)/.setup
+	$(PYTHON) benches/logic/run.py
+
+flow:
+	$(PYTHON) flow/run.py
+
+# the datasheet's curves from a whole run of signoff/zambra_tank.toml
+SIGNOFF_RUN ?= $(BUILD)/signoff/zambra_tank
+figures: $(BUILD)/.setup
+	$(PYTHON) doc/figures.py $(SIGNOFF_RUN) doc

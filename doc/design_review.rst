@@ -1,7 +1,7 @@
 Design review
 =============
 
-Cases R1 to R10 are the findings of the design review of the plan, worked out on the kit's data before any circuit was drawn. Cases C1 to C3 come from a second reading of the plan and the specification, in which nothing was simulated; each was then checked here with the shortest bench that shows it, as the last column says. Cases D1 to D6 come from a review of the first landing on the schematic, and L1 to L5 from a reading of the plan for drawing and extracting zt_osc. Case X1 was found by the crossing runs. The fixes are in the design, and every serious case has a bench figure or a row that covers it, or stands on the pending list while its part is not built.
+Cases R1 to R10 are the findings of the design review of the plan, worked out on the kit's data before any circuit was drawn. Cases C1 to C3 come from a second reading of the plan and the specification, in which nothing was simulated; each was then checked here with the shortest bench that shows it, as the last column says. Cases D1 to D6 come from a review of the first landing on the schematic, and L1 to L5 from a reading of the plan for drawing and extracting zt_osc. Case X1 was found by the crossing runs. Cases E1 to E3 come from a review of the drawn core, and M1 to M5 from a reading of the plan for the model, the logic's benches and the flow. The fixes are in the design, and every serious case has a bench figure or a row that covers it, or stands on the pending list while its part is not built.
 
 .. list-table::
    :header-rows: 1
@@ -137,6 +137,46 @@ Cases R1 to R10 are the findings of the design review of the plan, worked out on
      - serious
      - The first extracted core still missed by 7 MHz there (2.307 GHz). The bank's unit capacitors grew from 5.2 to 5.6 um in one direction, which widens the bank's range (see the design failures), and the crossing runs were made again on the extracted core.
      - crossing runs on the extracted core (doc/crossings.rst). The crossing corners are not locked, so no row holds this case in CI
+   * - E1
+     - The drain-source stress at ff_cold with full Q reads 1.483 V against 1.5 V, and mismatch at tt moved vreg by up to 4.4 mV, about 14 mV of stress at 3.1 V/V. Mismatch had never run at ff_cold.
+     - serious
+     - ``make mismatch-stress`` runs the swing bench at ff_cold with full Q over 8 fixed-seed samples, outside CI. Two samples exceed the limit (1.511 and 1.502 V) and one reaches it (1.5001 V). The case is listed in signoff/pending with its figure, and the row is not eased. The fix is a wider amplitude window (an amplitude loop or a tail that tracks the corner), which is not built yet.
+     - the mismatch-stress run (doc/crossings.rst); signoff/pending
+   * - E2
+     - signoff labels the rows of benches that hold the extracted core "met on the schematic", because the regulator, buffers and prescaler in the same benches are schematics, while the README called the same figures "extracted core".
+     - minor
+     - The README and the datasheet label such figures "extracted core, other blocks on their schematics".
+     - README results table; datasheet
+   * - E3
+     - The layout scripts kept two copies of one drawing helper.
+     - minor
+     - layout/drawing.py holds the one helper, used by the core, bank and varactor regions. The rebuilt GDS was compared with the earlier one by XOR on every layer and by its labels, with no difference.
+     - XOR of the two builds, run once by hand
+   * - M1
+     - With about 28 dB of rejection at 1 MHz, a circuit slip on vreg must push by some 240 MHz/V before the spur row fails, and a plan that takes the direct pushing from the buffers alone misses a direct path from vdd into the tank, such as the steering gate wired to the vdd-level en_core.
+     - serious
+     - K_dir is taken from the spirals, zt_osc, buffers, prescaler and kit drivers with vreg held by a source, and K_reg from zt_osc's own vreg pin moved with the centre taps. The planted slip draws the steering gate onto en_core in the layout.
+     - model bench (k_dir_mhz_v, k_reg_mhz_v, h_reg_db, spur_dbc); fault steering_gate_vdd, which must fail the spur row
+   * - M2
+     - A frequency from the core-off capacitance plus a driven capacitance of the whole cell counts the pair's capacitance twice (about 8% in frequency), and 1/(2 pi sqrt(LC)) ignores the spirals' series loss (0.26 to 0.37%).
+     - serious
+     - Each code's frequency is the zero-phase frequency of the whole tank's AC admittance with the spirals' simulated impedance, and the core adds the driven admittance less the AC admittance at the same code and vctrl.
+     - model bench (agreement_pct against a transistor run in the same bench); pytest of the lossy tank's zero-phase shift
+   * - M3
+     - With set_clock_groups -asynchronous, OpenSTA checks no path delay between the groups, so the bounds on the window gate, clear and count bus would go unchecked while both slack rows pass. The flow's power report under slow and fast corners is not the typical figure.
+     - moderate
+     - No clock groups. Each crossing has set_max_delay -ignore_clock_latency of one destination period and set_false_path -hold, and flow/run.py fails unless report_checks finds every crossing path. The logic's current comes from one report_power with the typical library at ref_clk and a 312.5 MHz ck_div8.
+     - flow bench (route_violations, slack_slow_ns, slack_fast_ns, logic_current_ua); pytest of the report parsers
+   * - M4
+     - A noise factor from .noise at the balanced operating point scales with the small-signal loop gain, which the running oscillator compresses, and misses the tail noise mixed down from twice the carrier, so the choice alone decides the stretch row.
+     - moderate
+     - The core's noise current is read by .noise at several phases of the driven cycle, weighted by the tank's sensitivity (sin squared of the phase) and averaged. The curve starts at 1 MHz because flicker noise is not modelled, and every figure of it is called an estimate.
+     - model bench (noise_factor, phase_noise_dbc_hz); pytest of the Leeson curve
+   * - M5
+     - The CPU budget left out the faults and the flow, which take a CI run of about 148 CPU minutes to about 180.
+     - moderate
+     - The supply and power benches find their code by a four-trial search in the same run (stopping the transient after each trial) instead of a 16-code sweep. The README's CPU table lists every bench, fault and the flow.
+     - README CPU table, from the clean-clone CI run
 
 Series resistance of the tank paths
 -----------------------------------

@@ -8,14 +8,14 @@ xin_fb mirror fb_gate tail vss sg13_lv_nmos w=10u l=2u ng=2 $ long channel for i
 xin_ref gate vref tail vss sg13_lv_nmos w=10u l=2u ng=2 $ matched to xin_fb
 xload_fb mirror mirror vdd vdd sg13_lv_pmos w=10u l=1u ng=1 $ wide enough for weak inversion, so the mirror node stays 0.3 V above the tail at ss_hot
 xload_ref gate mirror vdd vdd sg13_lv_pmos w=10u l=1u ng=1 $ matched to xload_fb
-xtail tail bias vss vss sg13_lv_nmos w=8u l=2u ng=4 $ four copies of the reference device, 18 uA typical
+xtail tail bias vss vss sg13_lv_nmos w=14u l=2u ng=7 $ seven copies of the reference device, 32 uA typical
 
 * bias, fed from vreg so the tail ignores supply ripple and stops while en is low
 xrbias vreg bias vss rppd w=0.5u l=24u b=7 $ about 100 kOhm sets 4.5 uA
 xbias bias bias vss vss sg13_lv_nmos w=2u l=2u ng=1 $ reference device of the tail mirror
 
 * divider
-xr_top vreg fb vss rppd w=1u l=20.15u b=4 $ five legs, 5/12 of the lower leg with its bends, so vreg is 17/12 of vref at about 9 uA
+xr_top vreg fb vss rppd w=1u l=19.95u b=4 $ five legs, a little under 5/12 of the lower leg with its bends, so that vreg sits at 17/12 of vref with the amplifier's offset at about 9 uA
 xr_bottom fb vss vss rppd w=1u l=20u b=11 $ twelve 20 um legs, one device keeps the model count low in long runs
 xr_probe fb fb_gate vss rppd w=1u l=4u $ series point for loop-gain injection, carries no dc current
 

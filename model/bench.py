@@ -1,0 +1,630 @@
+#!/usr/bin/env python3
+"""Block runs for the oscillator model at one corner, then the model's figures."""
+
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model import oscillator as osc  # noqa: E402
+from model.oscillator import ModelError  # noqa: E402
+
+TOP_LEVEL = ROOT / "ip" / "zambra_tank.spice"
+STDCELL = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+CONTROLS = (0.2, 0.6, 1.0)
+MID_CONTROL = 0.6
+REFERENCE_VOLTAGE = 0.6
+
+# tank sweep, 20 MHz apart
+SWEEP_LOW = 2.0e9
+SWEEP_HIGH = 3.2e9
+SWEEP_POINTS = 61
+
+# driven core: differential peak amplitudes, cycles to settle and to read at each
+AMPLITUDES = (0.2, 0.45, 0.7, 0.95, 1.2, 1.45, 1.7)
+FIRST_SETTLE = 3
+SETTLE = 2
+READ = 3
+DRIVEN_CODES = (0, 15)
+
+# sampled noise: phases of v = A cos(phase) over half a cycle, the other half mirrors it
+PHASES = (np.arange(16) + 0.5) * math.pi / 16
+
+# pushing runs: one step ceiling and one settle for both runs of a pair
+PUSH_STEP = 2e-12
+PUSH_STOP = 18e-9
+PUSH_START = 6e-9
+PUSH_CYCLES = 20
+KICK = "pulse(0 2m 0.3n 50p 50p 200p 1)"
+REGULATOR_STEP = 10e-3
+
+# The held circuit finds no operating point with the core on at ss_cold, so its runs
+# start with the tail in the dummy branch and steer it at 0.1 ns. The tail filter then
+# recovers over some tens of ns, which the vreg runs avoid by starting with the core on.
+PUSH_CORE_ON = 0.1e-9
+
+# 100 mV inside the supply range moves a 46 MHz/V slip by 4.6 MHz; the clean direct
+# share reads 0.03 to 1 MHz/V and repeats to about 0.2 MHz/V between start-ups
+SUPPLY_SPAN = 0.1
+SUPPLY_RANGE = (1.08, 1.32)
+
+# whole circuit, as the swing bench starts it
+CORE_ON = 5e-9
+TRANSISTOR_STOP = 57e-9
+TRANSISTOR_START = 45e-9
+TRANSISTOR_CYCLES = 20
+
+OFFSETS = np.logspace(6, 8, 21)
+
+ERROR_PATTERNS = re.compile(
+    r"\berror\b|aborted|timestep too small|not available|no such vector|singular matrix"
+    r"|cannot|can't find|unknown", re.IGNORECASE)
+
+
+@dataclass
+class Corner:
+    name: str
+    directory: Path
+    header: Path
+    netlist: Path
+    vdd: float
+    temperature: float
+    q_ratio: float
+    pdk_root: Path
+
+    @classmethod
+    def from_environment(cls):
+        missing = [key for key in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST",
+                                   "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP", "PDK_ROOT")
+                   if not os.environ.get(key)]
+        if missing:
+            raise ModelError("not set: " + ", ".join(missing))
+        env = os.environ
+        return cls(env["SIGNOFF_CORNER"], Path(env["SIGNOFF_DIR"]).resolve(),
+                   Path(env["SIGNOFF_HEADER"]).resolve(), Path(env["SIGNOFF_NETLIST"]).resolve(),
+                   float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_TEMP"]),
+                   float(env.get("SIGNOFF_Q_RATIO") or 1.0), Path(env["PDK_ROOT"]))
+
+
+class Bench:
+    def __init__(self, corner):
+        self.corner = corner
+        self.cpu = {}
+
+    # decks
+
+    def preamble(self, title, transient=False, stdcell=False, top_level=False):
+        lines = [title, "", f".include {self.corner.header}", f".include {self.corner.netlist}"]
+        if top_level:
+            lines.append(f".include {TOP_LEVEL}")
+        if stdcell or top_level:
+            lines.append(f".include {self.corner.pdk_root / STDCELL}")
+        lines += ["", f".param q_ratio={self.corner.q_ratio:g}"]
+        if transient:
+            lines.append(".option method=trap reltol=1e-3")
+        return lines
+
+    def controls(self, code, core_on, control=MID_CONTROL, enable="en", core_step=None):
+        vdd = self.corner.vdd
+        core = f"{vdd if core_on else 0:g}"
+        if core_step is not None:
+            core = f"pwl(0 0 {core_step:g} 0 {core_step + 0.1e-9:g} {vdd:g})"
+        lines = [
+            f"ven {enable}_pin 0 {vdd:g}",
+            f"ren {enable}_pin {enable} 1k",
+            f"ven_core en_core_pin 0 {core}",
+            "ren_core en_core_pin en_core 1k",
+            f"vcontrol vctrl_pin 0 {control:g}",
+            "rcontrol vctrl_pin vctrl 1k",
+        ]
+        for bit in range(osc.BITS):
+            level = vdd if code >> bit & 1 else 0
+            lines += [f"vband{bit} band{bit}_pin 0 {level:g}",
+                      f"rband{bit} band{bit}_pin band{bit} 1k"]
+        return lines
+
+    @staticmethod
+    def band_alters(code, vdd):
+        return [f"alter vband{bit} dc={vdd if code >> bit & 1 else 0:g}" for bit in range(osc.BITS)]
+
+    @staticmethod
+    def control_block(lines, varactor="xosc.xvaractor"):
+        # the kit's well diode takes its junction potential below zero above about 52 C,
+        # so its temperature update follows the model's own cta and tpb instead
+        head = [".control", "set num_threads=1", f"altermod {varactor}:dsubw tlevc=1"]
+        return head + lines + [".endc", ".end", ""]
+
+    def run(self, name, lines):
+        deck = self.corner.directory / f"{name}.sp"
+        deck.write_text("\n".join(lines))
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.corner.directory,
+                                capture_output=True, text=True)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+        self.cpu[name] = cpu
+        log = result.stdout + result.stderr
+        (self.corner.directory / f"{name}.log").write_text(log)
+        print(f"cpu_{name}_s = {cpu:.1f}")
+        bad = [line for line in log.splitlines() if ERROR_PATTERNS.search(line)]
+        if result.returncode != 0 or bad:
+            raise ModelError(f"{name}: ngspice failed (exit {result.returncode}): "
+                             + "; ".join(bad[:3]))
+        return log
+
+    def path(self, name):
+        return self.corner.directory / name
+
+    # regulator level and rejection
+
+    def regulator(self, code):
+        vdd = self.corner.vdd
+        lines = self.preamble("zambra-tank model: regulator with the running core as its load")
+        lines += [
+            "",
+            f"vsupply vdd 0 dc {vdd:g} ac 1",
+            f"vreference vref_pin 0 {REFERENCE_VOLTAGE:g}",
+            "rreference vref_pin vref 10k",
+        ]
+        lines += self.controls(code, core_on=True)
+        lines += [
+            "xregulator vdd vref en vreg 0 zt_regulator",
+            "xspiral_p vreg outp 0 zt_spiral",
+            "xspiral_n vreg outn 0 zt_spiral",
+            "xosc vreg outp outn band0 band1 band2 band3 vctrl en en_core 0 zt_osc",
+            "",
+        ]
+        lines += self.control_block([
+            "op",
+            "rusage",
+            "let vreg_level = v(vreg)",
+            "print vreg_level",
+            "ac lin 1 1e6 1e6",
+            "rusage",
+            "let rejection_real = real(v(vreg))",
+            "let rejection_imag = imag(v(vreg))",
+            "print rejection_real rejection_imag",
+        ])
+        log = self.run(f"regulator_code{code}", lines)
+        values = printed(log, ["vreg_level", "rejection_real", "rejection_imag"])
+        return values["vreg_level"], complex(values["rejection_real"], values["rejection_imag"])
+
+    # tank
+
+    def tank(self, vreg):
+        vdd = self.corner.vdd
+        lines = self.preamble("zambra-tank model: tank admittance, core biased and held off",
+                              stdcell=True)
+        lines += ["", f"vsupply vdd 0 {vdd:g}", f"vregulator vreg 0 {vreg:.6g}"]
+        lines += self.controls(0, core_on=False)
+        lines += [
+            "",
+            "* differential drive at the tank's common-mode level, one sense source per block",
+            f"vmid mid 0 {vreg:.6g}",
+            "vdrive_p outp mid dc 0 ac 0.5",
+            "vdrive_n outn mid dc 0 ac 0.5 180",
+            "vsense_spiral_p outp spiral_p 0",
+            "vsense_spiral_n outn spiral_n 0",
+            "vsense_cell_p outp cell_p 0",
+            "vsense_cell_n outn cell_n 0",
+            "vsense_buffer_p outp buffer_p 0",
+            "vsense_buffer_n outn buffer_n 0",
+            "xspiral_p vreg spiral_p 0 zt_spiral",
+            "xspiral_n vreg spiral_n 0 zt_spiral",
+            "xosc vreg cell_p cell_n band0 band1 band2 band3 vctrl en en_core 0 zt_osc",
+            "xbuffer_p vdd buffer_p ck_p 0 zt_buffer",
+            "xbuffer_n vdd buffer_n ck_n 0 zt_buffer",
+            "xload_p ck_p_load ck_p vdd 0 sg13g2_inv_4",
+            "xload_n ck_n_load ck_n vdd 0 sg13g2_inv_4",
+            "cwire_p ck_p 0 20f",
+            "cwire_n ck_n 0 20f",
+            "",
+        ]
+        body = []
+        for control in CONTROLS:
+            body.append(f"alter vcontrol dc={control:g}")
+            for code in range(osc.CODES):
+                body += self.band_alters(code, vdd)
+                body += [
+                    f"ac lin {SWEEP_POINTS} {SWEEP_LOW:g} {SWEEP_HIGH:g}",
+                    "let total = -(i(vdrive_p) - i(vdrive_n)) / 2",
+                    "let spiral = (i(vsense_spiral_p) - i(vsense_spiral_n)) / 2",
+                    "let cell = (i(vsense_cell_p) - i(vsense_cell_n)) / 2",
+                    "let buffer = (i(vsense_buffer_p) - i(vsense_buffer_n)) / 2",
+                    f"wrdata {tank_file(code, control)} total spiral cell buffer",
+                ]
+        body.append("rusage")
+        self.run("tank", lines + self.control_block(body))
+
+        tanks, cells, spirals = {}, {}, {}
+        for control in CONTROLS:
+            for code in range(osc.CODES):
+                frequency, (total, spiral, cell, buffer) = osc.read_wrdata(
+                    self.path(tank_file(code, control)), 4, complex_values=True,
+                    rows=SWEEP_POINTS)
+                parts = spiral + cell + buffer
+                if np.max(np.abs(parts - total)) > 1e-3 * np.max(np.abs(total)):
+                    raise ModelError(f"tank code {code}: the blocks' currents do not add up")
+                key = (code, control)
+                tanks[key] = osc.Tank(osc.admittance_network(frequency, parts, f"tank {key}"))
+                cells[key] = osc.Tank(osc.admittance_network(frequency, cell, f"cell {key}"))
+                spirals[key] = osc.admittance_network(frequency, spiral, f"spirals {key}")
+        return tanks, cells, spirals
+
+    # core
+
+    def driven(self, vreg, code, frequency):
+        period = 1 / frequency
+        starts, time, levels = [], 0.0, []
+        for index, amplitude in enumerate(AMPLITUDES):
+            settle = FIRST_SETTLE if index == 0 else SETTLE
+            starts.append(time + settle * period)
+            levels.append((time, amplitude))
+            time += (settle + READ) * period
+        stop = time + 0.1 * period
+        ramp = 1e-12
+        points = [f"0 {AMPLITUDES[0]:g}"]
+        for (start, amplitude), (_, previous) in zip(levels[1:], levels[:-1]):
+            points.append(f"{start - ramp:.6e} {previous:g} {start:.6e} {amplitude:g}")
+        points.append(f"{stop + 1e-9:.6e} {AMPLITUDES[-1]:g}")
+
+        lines = self.preamble(f"zambra-tank model: core driven at code {code}", transient=True)
+        lines += ["", f"vregulator vreg 0 {vreg:.6g}"]
+        lines += self.controls(code, core_on=True)
+        lines += [
+            "",
+            "* differential sine whose amplitude steps at whole cycles, where it crosses zero",
+            f"vamplitude amplitude 0 pwl({' '.join(points)})",
+            f"bdrive_p drive_p 0 v = {vreg:.6g} + 0.5 * v(amplitude) * sin(2 * pi * {frequency:.6e} * time)",
+            f"bdrive_n drive_n 0 v = {vreg:.6g} - 0.5 * v(amplitude) * sin(2 * pi * {frequency:.6e} * time)",
+            "vsense_p drive_p outp 0",
+            "vsense_n drive_n outn 0",
+            "xosc vreg outp outn band0 band1 band2 band3 vctrl en en_core 0 zt_osc",
+            "",
+        ]
+        name = f"core_code{code}"
+        lines += self.control_block([
+            "save outp outn i(vsense_p) i(vsense_n)",
+            f"tran 1p {stop:.6e} 0 1p",
+            "rusage",
+            "let vdiff = v(outp) - v(outn)",
+            "let idiff = (i(vsense_p) - i(vsense_n)) / 2",
+            f"wrdata {name}.txt vdiff idiff",
+        ])
+        self.run(name, lines)
+        time, (voltage, current) = osc.read_transient(self.path(f"{name}.txt"), 2, stop)
+        admittance = []
+        for start in starts:
+            v1 = osc.fundamental(time, voltage, frequency, start, READ)
+            i1 = osc.fundamental(time, current, frequency, start, READ)
+            admittance.append(i1 / v1)
+        return np.array(admittance)
+
+    # noise at phases of the driven cycle
+
+    def noise(self, vreg, code, frequency, amplitude):
+        lines = self.preamble(f"zambra-tank model: core noise at phases of the cycle, code {code}")
+        lines += ["", f"vregulator vreg 0 {vreg:.6g}"]
+        lines += self.controls(code, core_on=False)
+        lines += [
+            "",
+            "* tank nodes held, the short-circuit differential current read through two ccvs",
+            f"vhold_p outp 0 dc {vreg:.6g} ac 1",
+            f"vhold_n outn 0 dc {vreg:.6g} ac 0",
+            "hsense_p sense_mid 0 vhold_p 0.5",
+            "hsense_n sense sense_mid vhold_n -0.5",
+            "xosc vreg outp outn band0 band1 band2 band3 vctrl en en_core 0 zt_osc",
+            "",
+            "* thermal noise check of the kit's poly resistors",
+            "icheck_high 0 check_high dc 1n ac 1",
+            "xcheck_high check_high 0 0 rhigh w=0.5u l=11u b=0",
+            "icheck_ppd 0 check_ppd dc 1n ac 1",
+            "xcheck_ppd check_ppd 0 0 rppd w=1u l=19u b=0",
+            "",
+        ]
+        body = [
+            "op",
+            "let resistance_high = v(check_high) / 1n",
+            "let resistance_ppd = v(check_ppd) / 1n",
+            "print resistance_high resistance_ppd",
+            "noise v(check_high) icheck_high lin 1 1e6 1e6",
+            "let noise_high = onoise_spectrum",
+            "print noise_high",
+            "noise v(check_ppd) icheck_ppd lin 1 1e6 1e6",
+            "let noise_ppd = onoise_spectrum",
+            "print noise_ppd",
+            f"noise v(sense) vhold_p lin 1 {frequency:.6e} {frequency:.6e}",
+            "let noise_off = onoise_spectrum",
+            "print noise_off",
+            f"alter ven_core dc={self.corner.vdd:g}",
+            f"noise v(sense) vhold_p lin 1 {frequency:.6e} {frequency:.6e}",
+            "let noise_balanced = onoise_spectrum",
+            "print noise_balanced",
+        ]
+        for index, phase in enumerate(PHASES):
+            half = 0.5 * amplitude * math.cos(phase)
+            body += [
+                f"alter vhold_p dc={vreg + half:.6g}",
+                f"alter vhold_n dc={vreg - half:.6g}",
+                f"noise v(sense) vhold_p lin 1 {frequency:.6e} {frequency:.6e}",
+                f"let noise_phase{index} = onoise_spectrum",
+                f"print noise_phase{index}",
+            ]
+        body.append("rusage")
+        log = self.run("noise", lines + self.control_block(body))
+        names = ["resistance_high", "resistance_ppd", "noise_high", "noise_ppd", "noise_off",
+                 "noise_balanced"]
+        names += [f"noise_phase{index}" for index in range(len(PHASES))]
+        values = printed(log, names)
+        kelvin = self.corner.temperature + osc.KELVIN
+        ratios = [values[f"noise_{kind}"] ** 2 / (4 * osc.BOLTZMANN * kelvin * values[f"resistance_{kind}"])
+                  for kind in ("high", "ppd")]
+        on = np.array([values[f"noise_phase{index}"] ** 2 for index in range(len(PHASES))])
+        return ratios, on, values["noise_off"] ** 2, values["noise_balanced"] ** 2
+
+    # pushing
+
+    def push_regulator(self, vreg, code, level):
+        lines = self.preamble(f"zambra-tank model: core and spirals at vreg {level:.4f} V",
+                              transient=True)
+        lines += ["", f"vregulator vreg 0 {level:.6g}"]
+        lines += self.controls(code, core_on=True)
+        lines += [
+            "xspiral_p vreg outp 0 zt_spiral",
+            "xspiral_n vreg outn 0 zt_spiral",
+            "xosc vreg outp outn band0 band1 band2 band3 vctrl en en_core 0 zt_osc",
+            "",
+            "* core on just after the operating point, then a kick near the settled swing",
+            f"ikick outp outn {KICK}",
+            "",
+        ]
+        return self.push_run(f"push_vreg_{'high' if level > vreg else 'low'}", lines, "")
+
+    def push_supply(self, vreg, code, supply):
+        lines = self.preamble(f"zambra-tank model: every path from vdd at {supply:.3f} V, vreg held",
+                              transient=True, stdcell=True)
+        lines += [held_top_level(), ""]
+        lines += [
+            f"vsupply vdd_pin 0 {supply:g}",
+            "rsupply vdd_pin vdd 0.5",
+            f"vregulator vreg 0 {vreg:.6g}",
+            f"vreference vref 0 {REFERENCE_VOLTAGE:g}",
+        ]
+        lines += self.controls(code, core_on=True, enable="en_reg", core_step=PUSH_CORE_ON)
+        lines += [
+            "xtop vreg vdd vref vctrl en_reg en_core band0 band1 band2 band3 ck_p ck_n ck_div8 0 "
+            "zambra_tank_held",
+            "",
+            "* core on just after the operating point, then a kick near the settled swing",
+            f"ikick xtop.outp xtop.outn {KICK}",
+            "",
+        ]
+        return self.push_run(f"push_vdd_{supply * 1000:.0f}mv", lines, "xtop.")
+
+    def push_run(self, name, lines, prefix):
+        lines += self.control_block([
+            f"save {prefix}outp {prefix}outn",
+            f"tran {PUSH_STEP:g} {PUSH_STOP:g} 0 {PUSH_STEP:g}",
+            "rusage",
+            f"let vdiff = v({prefix}outp) - v({prefix}outn)",
+            f"wrdata {name}.txt vdiff",
+        ], varactor=f"{prefix}xosc.xvaractor")
+        self.run(name, lines)
+        time, (voltage,) = osc.read_transient(self.path(f"{name}.txt"), 1, PUSH_STOP)
+        swing = float(np.max(voltage[time >= PUSH_START]))
+        return osc.cycle_frequency(time, voltage, PUSH_START, PUSH_CYCLES), swing
+
+    # whole circuit
+
+    def transistor(self, code):
+        vdd = self.corner.vdd
+        lines = self.preamble(f"zambra-tank model: whole circuit at code {code}", transient=True,
+                              top_level=True)
+        lines += [
+            "",
+            f"vsupply vdd_pin 0 {vdd:g}",
+            "rsupply vdd_pin vdd 0.5",
+            f"vreference vref_pin 0 {REFERENCE_VOLTAGE:g}",
+            "rreference vref_pin vref 10k",
+            f"vcontrol vctrl_pin 0 {MID_CONTROL:g}",
+            "rcontrol vctrl_pin vctrl 1k",
+            "",
+            "* regulator on from the operating point, so it starts settled; tail into the pair at 5 ns",
+            f"ven_reg en_reg_pin 0 {vdd:g}",
+            "ren_reg en_reg_pin en_reg 1k",
+            f"ven_core en_core_pin 0 pwl(0 0 {CORE_ON:g} 0 {CORE_ON + 0.1e-9:g} {vdd:g})",
+            "ren_core en_core_pin en_core 1k",
+        ]
+        for bit in range(osc.BITS):
+            level = vdd if code >> bit & 1 else 0
+            lines += [f"vband{bit} band{bit}_pin 0 {level:g}",
+                      f"rband{bit} band{bit}_pin band{bit} 1k"]
+        lines += [
+            "",
+            "xtop vdd vref vctrl en_reg en_core band0 band1 band2 band3 ck_p ck_n ck_div8 0 zambra_tank",
+            "",
+            "* tank noise stand-in: 50 uV differential kick as the core turns on",
+            "ikick xtop.outp xtop.outn pulse(0 40n 8n 100p 100p 1n 10u)",
+            "",
+        ]
+        lines += self.control_block([
+            "save xtop.outp xtop.outn",
+            f"tran 2p {TRANSISTOR_STOP:g} 0 10p",
+            "rusage",
+            "let vdiff = v(xtop.outp) - v(xtop.outn)",
+            "wrdata transistor.txt vdiff",
+        ], varactor="xtop.xosc.xvaractor")
+        self.run("transistor", lines)
+        time, (voltage,) = osc.read_transient(self.path("transistor.txt"), 1, TRANSISTOR_STOP)
+        frequency = osc.cycle_frequency(time, voltage, TRANSISTOR_START, TRANSISTOR_CYCLES)
+        swing = float(np.max(voltage[time >= TRANSISTOR_START]))
+        return frequency, swing
+
+
+def tank_file(code, control):
+    return f"tank_code{code}_vctrl{control:g}.txt"
+
+
+def printed(log, names):
+    values = {}
+    for line in log.splitlines():
+        match = re.match(r"^\s*(\w+)\s*=\s*(\S+)\s*$", line)
+        if match and match.group(1) in names:
+            try:
+                values[match.group(1)] = float(match.group(2))
+            except ValueError as error:
+                raise ModelError(f"unreadable value for {match.group(1)}: {line}") from error
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise ModelError("ngspice printed no " + ", ".join(missing))
+    for name, value in values.items():
+        if not math.isfinite(value):
+            raise ModelError(f"{name} is not finite")
+    return values
+
+
+def held_top_level():
+    """The top level with its regulator taken out and vreg brought to a port."""
+    text = TOP_LEVEL.read_text()
+    header = re.compile(r"^\.subckt zambra_tank ", re.MULTILINE)
+    regulator = re.compile(r"^x\S*\s.*\bzt_regulator\s*$", re.MULTILINE)
+    ending = re.compile(r"^\.ends zambra_tank\s*$", re.MULTILINE)
+    for pattern in (header, regulator, ending):
+        if len(pattern.findall(text)) != 1:
+            raise ModelError(f"{TOP_LEVEL}: expected one line matching {pattern.pattern}")
+    text = header.sub(".subckt zambra_tank_held vreg ", text)
+    text = regulator.sub("* regulator replaced by the bench's vreg source", text)
+    return ending.sub(".ends zambra_tank_held", text)
+
+
+def write_periods(path, corner, frequencies):
+    lines = [f"# ck_p frequency per band code at vctrl {MID_CONTROL:g} V, "
+             f"from model/oscillator.py at corner {corner}"]
+    lines += [f"{code} {frequency / 1e9:.5f}e9" for code, frequency in enumerate(frequencies)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def main():
+    corner = Corner.from_environment()
+    corner.directory.mkdir(parents=True, exist_ok=True)
+    bench = Bench(corner)
+
+    # regulator level with the core as load
+    vreg, _ = bench.regulator(0)
+    print(f"vreg_v = {vreg:.4f}")
+
+    # tank
+    tanks, cells, spirals = bench.tank(vreg)
+
+    # core, from driven runs less the cell's own AC admittance
+    runs = []
+    for code in DRIVEN_CODES:
+        frequency = tanks[(code, MID_CONTROL)].zero_phase()
+        driven = bench.driven(vreg, code, frequency)
+        reference = cells[(code, MID_CONTROL)](frequency)
+        runs.append(osc.CoreRun(code, frequency, np.array(AMPLITUDES), driven - reference))
+    core = osc.Core(*runs)
+
+    # oscillation at each code
+    solutions = [osc.oscillation(tanks[(code, MID_CONTROL)], core, code) for code in range(osc.CODES)]
+    frequencies = [solution.frequency for solution in solutions]
+
+    # search
+    code = osc.search(frequencies, "floor")
+    code_ceil = osc.search(frequencies, "ceil")
+    reachable = osc.reachable_codes(frequencies)
+    held = solutions[code]
+    tank = tanks[(code, MID_CONTROL)]
+    tuning = [osc.oscillation(tanks[(code, control)], core, code).frequency
+              for control in (CONTROLS[0], CONTROLS[-1])]
+
+    # supply spur
+    _, rejection = bench.regulator(code)
+    f_low, swing_low = bench.push_regulator(vreg, code, vreg - REGULATOR_STEP)
+    f_high, swing_high = bench.push_regulator(vreg, code, vreg + REGULATOR_STEP)
+    k_reg = (f_high - f_low) / (2 * REGULATOR_STEP)
+    swing_per_vreg = (swing_high - swing_low) / (2 * REGULATOR_STEP)
+    supply_low = min(max(corner.vdd - SUPPLY_SPAN / 2, SUPPLY_RANGE[0]), SUPPLY_RANGE[1] - SUPPLY_SPAN)
+    f_low, _ = bench.push_supply(vreg, code, supply_low)
+    f_high, _ = bench.push_supply(vreg, code, supply_low + SUPPLY_SPAN)
+    k_dir = (f_high - f_low) / SUPPLY_SPAN
+    spur = osc.spur_dbc(k_reg, abs(rejection), k_dir)
+
+    # phase noise
+    ratios, noise_on, noise_off, noise_balanced = bench.noise(vreg, code, held.frequency, held.amplitude)
+    if not all(0.8 < ratio < 1.25 for ratio in ratios):
+        raise ModelError("poly resistors make no proper thermal noise in .noise: "
+                         f"rhigh {ratios[0]:.3f}, rppd {ratios[1]:.3f} of 4kTR")
+    core_noise = float(np.mean(osc.phase_weights(PHASES) * noise_on)) - noise_off
+    resistance = tank.parallel_resistance(held.frequency)
+    quality = tank.quality(held.frequency)
+    spiral = osc.Tank(spirals[(code, MID_CONTROL)])(held.frequency)
+    factor = osc.noise_factor(core_noise, resistance, corner.temperature)
+    factor_balanced = osc.noise_factor(noise_balanced - noise_off, resistance, corner.temperature)
+    curve = osc.leeson(OFFSETS, held.frequency, quality, resistance, held.amplitude, factor,
+                       corner.temperature)
+    with open(corner.directory / "phase_noise.csv", "w") as table:
+        table.write("offset_hz,phase_noise_dbc_hz\n")
+        for offset, level in zip(OFFSETS, curve):
+            table.write(f"{offset:.6g},{level:.2f}\n")
+
+    # whole circuit at the held code
+    transistor_frequency, transistor_swing = bench.transistor(code)
+    agreement = 100 * abs(held.frequency - transistor_frequency) / transistor_frequency
+
+    print("phase noise is a Leeson estimate from .noise at phases of the driven cycle, "
+          "not a periodic noise analysis")
+    figures = [
+        ("code", code),
+        ("code_ceil", code_ceil),
+        ("codes_reachable", len(reachable)),
+        ("freq_ghz", held.frequency / 1e9),
+        ("freq_ceil_ghz", frequencies[code_ceil] / 1e9),
+        ("error_pct", 100 * (held.frequency - osc.TARGET) / osc.TARGET),
+        ("swing_vpk", held.amplitude),
+        ("band_high_ghz", frequencies[0] / 1e9),
+        ("band_low_ghz", frequencies[-1] / 1e9),
+        ("freq_vctrl_low_ghz", tuning[0] / 1e9),
+        ("freq_vctrl_high_ghz", tuning[1] / 1e9),
+        ("k_reg_mhz_v", k_reg / 1e6),
+        ("swing_per_vreg_v_v", swing_per_vreg),
+        ("k_dir_mhz_v", k_dir / 1e6),
+        ("h_reg_db", 20 * math.log10(abs(rejection))),
+        ("spur_dbc", spur),
+        ("q_loaded", quality),
+        ("spiral_q", -spiral.imag / spiral.real),
+        ("r_parallel_ohm", resistance),
+        ("noise_factor", factor),
+        ("noise_factor_balanced", factor_balanced),
+        ("rhigh_noise_ratio", ratios[0]),
+        ("rppd_noise_ratio", ratios[1]),
+        ("phase_noise_dbc_hz", float(curve[0])),
+        ("transistor_freq_ghz", transistor_frequency / 1e9),
+        ("transistor_swing_vpk", transistor_swing),
+        ("agreement_pct", agreement),
+        ("cpu_total_s", sum(bench.cpu.values())),
+    ]
+    for name, value in figures:
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    print("codes a window phase can give: " + " ".join(str(c) for c in reachable))
+
+    # written last, so a table exists only for a bench that ran through
+    write_periods(corner.directory / "periods.txt", corner.name, frequencies)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ModelError, OSError, ValueError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

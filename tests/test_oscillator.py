@@ -1,0 +1,252 @@
+import math
+
+import numpy as np
+import pytest
+
+from model import bench
+from model import oscillator as osc
+
+
+def lc_tank(inductance, capacitance, series=0.0, parallel=None, low=2.0e9, high=3.2e9, points=61):
+    frequency = np.linspace(low, high, points)
+    omega = 2 * math.pi * frequency
+    y = 1j * omega * capacitance + 1 / (series + 1j * omega * inductance)
+    if parallel:
+        y = y + 1 / parallel
+    return osc.Tank(osc.admittance_network(frequency, y))
+
+
+def write_table(path, rows):
+    path.write_text("\n".join(" ".join(f"{value:.10e}" for value in row) for row in rows) + "\n")
+
+
+# tank
+
+def test_ideal_lc_frequency():
+    inductance, capacitance = 3.3e-9, 1.23e-12
+    expected = 1 / (2 * math.pi * math.sqrt(inductance * capacitance))
+    assert lc_tank(inductance, capacitance).zero_phase() == pytest.approx(expected, rel=1e-5)
+
+
+def test_lossy_tank_sits_low_by_half_inverse_q_squared():
+    inductance, capacitance, quality = 3.3e-9, 1.23e-12, 10.0
+    ideal = 1 / (2 * math.pi * math.sqrt(inductance * capacitance))
+    series = 2 * math.pi * ideal * inductance / quality
+    shift = 1 - lc_tank(inductance, capacitance, series).zero_phase() / ideal
+    assert shift == pytest.approx(1 / (2 * quality ** 2), rel=0.05)
+    assert shift == pytest.approx(1 - math.sqrt(1 - 1 / quality ** 2), rel=1e-3)
+
+
+def test_parallel_tank_quality_and_resistance():
+    inductance, capacitance, resistance = 3.3e-9, 1.23e-12, 800.0
+    tank = lc_tank(inductance, capacitance, parallel=resistance)
+    f0 = tank.zero_phase()
+    assert tank.parallel_resistance(f0) == pytest.approx(resistance, rel=1e-6)
+    assert tank.quality(f0) == pytest.approx(resistance * math.sqrt(capacitance / inductance), rel=1e-3)
+
+
+def test_extra_capacitance_lowers_the_frequency():
+    inductance, capacitance = 3.3e-9, 1.0e-12
+    f0 = lc_tank(inductance, capacitance).zero_phase(extra_capacitance=0.2e-12)
+    assert f0 == pytest.approx(1 / (2 * math.pi * math.sqrt(inductance * 1.2e-12)), rel=1e-5)
+
+
+def test_tank_without_resonance_in_the_sweep_raises():
+    with pytest.raises(osc.ModelError):
+        lc_tank(3.3e-9, 3.0e-12).zero_phase()
+
+
+# core and the oscillation
+
+def linear_core(code, frequency, g0, slope, c_per_volt):
+    amplitude = np.linspace(0.2, 1.7, 7)
+    conductance = -g0 + slope * amplitude
+    capacitance = c_per_volt * amplitude
+    admittance = conductance + 2j * math.pi * frequency * capacitance
+    return osc.CoreRun(code, frequency, amplitude, admittance)
+
+
+def test_oscillation_solves_swing_and_frequency():
+    inductance, capacitance, resistance = 3.3e-9, 1.0e-12, 1000.0
+    tank = lc_tank(inductance, capacitance, parallel=resistance)
+    core = osc.Core(linear_core(0, 2.7e9, 3e-3, 2e-3, 0.1e-12),
+                    linear_core(15, 2.3e9, 3e-3, 2e-3, 0.1e-12))
+    solution = osc.oscillation(tank, core, 7)
+    assert solution.amplitude == pytest.approx(1.0, rel=1e-4)
+    expected = 1 / (2 * math.pi * math.sqrt(inductance * 1.1e-12))
+    assert solution.frequency == pytest.approx(expected, rel=1e-5)
+
+
+def test_core_interpolates_linearly_in_code():
+    core = osc.Core(linear_core(0, 2.7e9, 3e-3, 2e-3, 0.0),
+                    linear_core(15, 2.3e9, 1.5e-3, 2e-3, 0.0))
+    assert core.conductance(1.0, 5) == pytest.approx(-0.5e-3)
+    assert core.conductance(1.0, 0) == pytest.approx(-1e-3)
+    assert core.conductance(1.0, 15) == pytest.approx(0.5e-3)
+
+
+def test_core_outside_driven_amplitudes_raises():
+    core = osc.Core(linear_core(0, 2.7e9, 3e-3, 2e-3, 0.0),
+                    linear_core(15, 2.3e9, 3e-3, 2e-3, 0.0))
+    with pytest.raises(osc.ModelError):
+        core.conductance(1.9, 3)
+
+
+def test_swing_beyond_driven_runs_raises():
+    tank = lc_tank(3.3e-9, 1.0e-12, parallel=1000.0)
+    core = osc.Core(linear_core(0, 2.7e9, 6e-3, 2e-3, 0.0),
+                    linear_core(15, 2.3e9, 6e-3, 2e-3, 0.0))
+    with pytest.raises(osc.ModelError):
+        osc.oscillation(tank, core, 4)
+
+
+# search
+
+def ladder(counts):
+    """Frequencies whose window counts are given, code by code."""
+    return [count * osc.REFERENCE * osc.DIVIDE / osc.WINDOW for count in counts]
+
+
+def test_window_count_at_target():
+    assert osc.window_count(2.5e9) == pytest.approx(64.0, abs=1e-12)
+
+
+def test_count_between_63_and_64_gives_two_codes():
+    frequencies = ladder([70.6 - code for code in range(16)])
+    assert osc.search(frequencies, "floor") == 6
+    assert osc.search(frequencies, "ceil") == 7
+    assert osc.reachable_codes(frequencies) == [6, 7]
+
+
+def test_count_above_64_gives_one_code():
+    frequencies = ladder([64.3 + 1.5 * (7 - code) for code in range(16)])
+    assert osc.search(frequencies, "floor") == 7
+    assert osc.search(frequencies, "ceil") == 7
+    assert osc.reachable_codes(frequencies) == [7]
+
+
+def test_targets_outside_the_bank_end_on_the_ends():
+    assert osc.search(list(np.linspace(3.0e9, 2.6e9, 16))) == 15
+    assert osc.search(list(np.linspace(2.4e9, 2.0e9, 16))) == 0
+
+
+# spur
+
+def test_spur_from_known_pushing():
+    # 100 MHz/V through -20 dB is 10 MHz/V, 100 kHz of deviation for 10 mV
+    assert osc.spur_dbc(100e6, 0.1, 0.0) == pytest.approx(-26.0206, abs=1e-3)
+    assert osc.spur_dbc(-100e6, 0.1, 0.0) == pytest.approx(-26.0206, abs=1e-3)
+    assert osc.spur_dbc(100e6, 0.1, -10e6) == pytest.approx(20 * math.log10(0.2e6 / 2e6), abs=1e-9)
+
+
+# phase noise
+
+def test_leeson_slope_and_value():
+    offsets = np.array([1e6, 10e6])
+    curve = osc.leeson(offsets, 2.5e9, 8.0, 800.0, 1.3, 2.0, 300.0 - osc.KELVIN)
+    assert curve[0] == pytest.approx(-124.17, abs=0.02)
+    assert curve[1] - curve[0] == pytest.approx(-20.0, abs=0.1)
+
+
+def test_noise_factor_doubles_with_tank_noise():
+    resistance = 1000.0
+    tank_noise = 4 * osc.BOLTZMANN * 300.0 / resistance
+    assert osc.noise_factor(tank_noise, resistance, 300.0 - osc.KELVIN) == pytest.approx(2.0)
+
+
+def test_phase_weights_favour_the_zero_crossing():
+    phases = np.array([0.0, math.pi / 4, math.pi / 2, 3 * math.pi / 4])
+    weights = osc.phase_weights(phases)
+    assert weights.mean() == pytest.approx(1.0)
+    assert weights[0] == pytest.approx(0.0, abs=1e-12)
+    assert weights[2] == pytest.approx(2.0)
+
+
+# waveforms
+
+def test_fundamental_amplitude_and_phase():
+    frequency = 2.5e9
+    time = np.sort(np.random.default_rng(1).uniform(0, 4e-9, 4000))
+    value = 0.3 + 2.0 * np.cos(2 * math.pi * frequency * time - 0.4)
+    phasor = osc.fundamental(time, value, frequency, 0.4e-9, 5)
+    assert abs(phasor) == pytest.approx(2.0, rel=1e-3)
+    assert np.angle(phasor) == pytest.approx(-0.4, abs=1e-3)
+
+
+def test_cycle_frequency_and_too_few_cycles():
+    frequency = 2.43e9
+    time = np.cumsum(np.random.default_rng(2).uniform(0.5e-12, 1.5e-12, 20000))
+    value = np.sin(2 * math.pi * frequency * time)
+    assert osc.cycle_frequency(time, value, 1e-9, 20) == pytest.approx(frequency, rel=1e-5)
+    with pytest.raises(osc.ModelError):
+        osc.cycle_frequency(time, value, 15e-9, 20)
+
+
+# block-run output
+
+def test_wrdata_reads_complex_columns(tmp_path):
+    path = tmp_path / "tank.txt"
+    write_table(path, [[2e9, 1e-3, -2e-3, 2e9, 4e-3, 5e-3], [3e9, 2e-3, 1e-3, 3e9, 0, 1e-4]])
+    scale, (first, second) = osc.read_wrdata(path, 2, complex_values=True, rows=2)
+    assert scale.tolist() == [2e9, 3e9]
+    assert first[0] == pytest.approx(1e-3 - 2e-3j)
+    assert second[1] == pytest.approx(1e-4j)
+
+
+def test_missing_output_raises(tmp_path):
+    with pytest.raises(osc.ModelError):
+        osc.read_wrdata(tmp_path / "absent.txt", 1)
+
+
+def test_truncated_output_raises(tmp_path):
+    path = tmp_path / "cut.txt"
+    write_table(path, [[2e9, 1e-3, -2e-3], [3e9, 2e-3, 1e-3]])
+    path.write_text(path.read_text() + " 3.2e9 1.0e-3\n")
+    with pytest.raises(osc.ModelError):
+        osc.read_wrdata(path, 1, complex_values=True)
+
+
+def test_short_and_garbled_outputs_raise(tmp_path):
+    path = tmp_path / "short.txt"
+    write_table(path, [[2e9, 1e-3, -2e-3], [3e9, 2e-3, 1e-3]])
+    with pytest.raises(osc.ModelError):
+        osc.read_wrdata(path, 1, complex_values=True, rows=61)
+    path.write_text("2e9 1e-3 nan\n3e9 2e-3 1e-3\n")
+    with pytest.raises(osc.ModelError):
+        osc.read_wrdata(path, 1, complex_values=True)
+    path.write_text("2e9 1e-3 -2e-3\n3e9 2e-3 x1\n")
+    with pytest.raises(osc.ModelError):
+        osc.read_wrdata(path, 1, complex_values=True)
+
+
+def test_transient_that_stops_early_raises(tmp_path):
+    path = tmp_path / "tran.txt"
+    write_table(path, [[t, 0.1] for t in np.linspace(0, 10e-9, 11)])
+    osc.read_transient(path, 1, 10e-9)
+    with pytest.raises(osc.ModelError):
+        osc.read_transient(path, 1, 16e-9)
+
+
+def test_printed_values_must_all_be_there():
+    log = "vreg_level = 8.5e-01\nrejection_real = 1e-2\n"
+    assert bench.printed(log, ["vreg_level"]) == {"vreg_level": 0.85}
+    with pytest.raises(osc.ModelError):
+        bench.printed(log, ["vreg_level", "rejection_imag"])
+
+
+# deck helpers
+
+def test_held_top_level_drops_only_the_regulator():
+    text = bench.held_top_level()
+    assert ".subckt zambra_tank_held vreg vdd" in text
+    assert "zt_regulator" not in text
+    assert "zt_osc" in text and "zt_prescaler" in text and "sg13g2_buf_2" in text
+
+
+def test_periods_table_format(tmp_path):
+    path = tmp_path / "periods.txt"
+    bench.write_periods(path, "tt", np.linspace(2.73124e9, 2.28411e9, 16))
+    lines = path.read_text().splitlines()
+    assert lines[0].startswith("# ck_p frequency per band code at vctrl 0.6 V")
+    assert lines[1] == "0 2.73124e9"
+    assert lines[16] == "15 2.28411e9"
