@@ -50,7 +50,9 @@ print q_ratio_used
 altermod xtop.xosc.xvaractor:dsubw tlevc=1
 save xtop.outp xtop.outn vsupply#branch
 
-* four trials of 8 ns from 30 ns, from bit 3 down, each read over 10 cycles after 3 ns;
+* four trials from bit 3 down, each read over 10 cycles; the first is read 20 ns after its code step,
+* while the varactor bias and the amplitude finish settling from the core's start, and each later one
+* 10 ns after its step, because a bit turning off leaves its plates to recover through their resistors;
 * a bit is kept while the code still runs at or above 2.5 GHz, the search's own rule,
 * and the run stops after each trial so that the next code can be set
 let code = 0
@@ -59,9 +61,9 @@ let bit3 = 0
 let bit2 = 0
 let bit1 = 0
 let bit0 = 0
-let t_stop = 38n
+let t_stop = 55n
 stop when time > $&t_stop
-tran 2p 110n 0 10p
+tran 2p 148n 0 10p
 while trial ge 0
   let t_from = t_stop - 5n
   let vdiff = v(xtop.outp) - v(xtop.outn)
@@ -96,7 +98,7 @@ while trial ge 0
   delete all
   let trial = trial - 1
   if trial ge 0
-    let t_stop = t_stop + 8n
+    let t_stop = t_stop + 15n
     stop when time > $&t_stop
   end
   resume
@@ -104,8 +106,8 @@ end
 rusage
 print code
 
-* held code from 62 ns, mean current over 20 ns once the regulator has followed the code step
-meas tran idd_mean avg vsupply#branch from=90n to=110n
+* held code from 100 ns, mean current over 20 ns once the regulator has followed the code step
+meas tran idd_mean avg vsupply#branch from=128n to=148n
 let idd_ma = -idd_mean * 1e3
 print idd_ma
 .endc

@@ -13,7 +13,7 @@ zambra-tank frequency against supply at the calibrated code
 .option method=trap reltol=1e-3
 
 * supply at the corner during the search, then stepped
-vsupply vdd_pin 0 pwl(0 {vdd} 62n {vdd} 62.1n 1.08 180n 1.08 190n 1.14 260n 1.14 270n 1.20 340n 1.20 350n 1.26 420n 1.26 430n 1.32 1u 1.32)
+vsupply vdd_pin 0 pwl(0 {vdd} 100n {vdd} 100.1n 1.08 218n 1.08 228n 1.14 298n 1.14 308n 1.20 378n 1.20 388n 1.26 458n 1.26 468n 1.32 1u 1.32)
 rsupply vdd_pin vdd 0.5
 
 vreference vref_pin 0 0.6
@@ -51,7 +51,9 @@ print q_ratio_used
 altermod xtop.xosc.xvaractor:dsubw tlevc=1
 save xtop.outp xtop.outn
 
-* four trials of 8 ns from 30 ns, from bit 3 down, each read over 10 cycles after 3 ns;
+* four trials from bit 3 down, each read over 10 cycles; the first is read 20 ns after its code step,
+* while the varactor bias and the amplitude finish settling from the core's start, and each later one
+* 10 ns after its step, because a bit turning off leaves its plates to recover through their resistors;
 * a bit is kept while the code still runs at or above 2.5 GHz, the search's own rule,
 * and the run stops after each trial so that the next code can be set
 let code = 0
@@ -60,9 +62,9 @@ let bit3 = 0
 let bit2 = 0
 let bit1 = 0
 let bit0 = 0
-let t_stop = 38n
+let t_stop = 55n
 stop when time > $&t_stop
-tran 2p 505n 0 10p
+tran 2p 543n 0 10p
 while trial ge 0
   let t_from = t_stop - 5n
   let vdiff = v(xtop.outp) - v(xtop.outn)
@@ -97,7 +99,7 @@ while trial ge 0
   delete all
   let trial = trial - 1
   if trial ge 0
-    let t_stop = t_stop + 8n
+    let t_stop = t_stop + 15n
     stop when time > $&t_stop
   end
   resume
@@ -105,7 +107,7 @@ end
 rusage
 print code
 
-* held code from 62 ns, supply 1.08 to 1.32 V in 60 mV steps of 80 ns, each read over its last 40 ns:
+* held code from 100 ns, supply 1.08 to 1.32 V in 60 mV steps of 80 ns, each read over its last 40 ns:
 * the first level is held 118 ns, because over the first 80 ns after a code or supply step
 * the regulator and the tail are still settling and the frequency reads 0.9 MHz low
 let vdiff = v(xtop.outp) - v(xtop.outn)
@@ -113,7 +115,7 @@ let f_low = 1e12
 let f_high = 0
 let level = 0
 while level < 5
-  let t_from = 140n + level * 80n
+  let t_from = 178n + level * 80n
   meas tran t_a when vdiff=0 rise=1 td=$&t_from
   meas tran t_b when vdiff=0 rise=101 td=$&t_from
   let f_level = 100 / (t_b - t_a)

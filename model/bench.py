@@ -69,6 +69,25 @@ OFFSETS = np.logspace(6, 8, 21)
 ERROR_PATTERNS = re.compile(
     r"\berror\b|aborted|timestep too small|not available|no such vector|singular matrix"
     r"|cannot|can't find|unknown", re.IGNORECASE)
+SINGULAR = re.compile(r"singular matrix", re.IGNORECASE)
+STEPPED = re.compile(r"(gmin|source) stepping completed", re.IGNORECASE)
+
+
+def failed_lines(log):
+    """Log lines that show a failed run.
+
+    A singular matrix that a later gmin or source stepping got past leaves a valid operating point,
+    so it is not counted; one with no completed stepping after it is.
+    """
+    lines = log.splitlines()
+    bad = []
+    for index, line in enumerate(lines):
+        if not ERROR_PATTERNS.search(line):
+            continue
+        if SINGULAR.search(line) and any(STEPPED.search(later) for later in lines[index + 1:]):
+            continue
+        bad.append(line)
+    return bad
 
 
 @dataclass
@@ -156,7 +175,7 @@ class Bench:
         log = result.stdout + result.stderr
         (self.corner.directory / f"{name}.log").write_text(log)
         print(f"cpu_{name}_s = {cpu:.1f}")
-        bad = [line for line in log.splitlines() if ERROR_PATTERNS.search(line)]
+        bad = failed_lines(log)
         if result.returncode != 0 or bad:
             raise ModelError(f"{name}: ngspice failed (exit {result.returncode}): "
                              + "; ".join(bad[:3]))

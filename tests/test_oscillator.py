@@ -250,3 +250,20 @@ def test_periods_table_format(tmp_path):
     assert lines[0].startswith("# ck_p frequency per band code at vctrl 0.6 V")
     assert lines[1] == "0 2.73124e9"
     assert lines[16] == "15 2.28411e9"
+
+
+def test_singular_matrix_passed_by_gmin_stepping_is_no_failure():
+    log = ("Warning: singular matrix:  check node xtop.xregulator.fb\n\n"
+           "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")
+    assert bench.failed_lines(log) == []
+
+
+def test_singular_matrix_without_stepping_fails():
+    log = "Note: Starting dynamic gmin stepping\nWarning: singular matrix:  check node fb\n"
+    assert bench.failed_lines(log) == ["Warning: singular matrix:  check node fb"]
+
+
+def test_error_line_fails_even_after_stepping():
+    log = ("Warning: singular matrix:  check node fb\nNote: Dynamic gmin stepping completed\n"
+           "Error: measure  t_a  when(WHEN) : out of interval\n")
+    assert bench.failed_lines(log) == ["Error: measure  t_a  when(WHEN) : out of interval"]
