@@ -56,7 +56,7 @@ print q_ratio_used
 * so its temperature update follows the model's own cta and tpb instead
 altermod xtop.xosc.xvaractor:dsubw tlevc=1
 save xtop.outp xtop.outn band0 band1 band2 band3 done vdd_pin
-tran 2p 1.45u 0 10p
+tran 2p 1.40u 0 10p
 rusage
 
 * done and the held code
@@ -72,17 +72,17 @@ let code_at_done = (b0_done gt half) + 2 * (b1_done gt half) + 4 * (b2_done gt h
 let moved = 0
 let bit = 0
 while bit < 4
-  meas tran low_after min v(band$&bit) from=$&t_check to=1.449u
-  meas tran high_after max v(band$&bit) from=$&t_check to=1.449u
+  meas tran low_after min v(band$&bit) from=$&t_check to=1.399u
+  meas tran high_after max v(band$&bit) from=$&t_check to=1.399u
   if high_after - low_after gt half
     let moved = 1
   end
   let bit = bit + 1
 end
-meas tran b0_end find v(band0) at=1.449u
-meas tran b1_end find v(band1) at=1.449u
-meas tran b2_end find v(band2) at=1.449u
-meas tran b3_end find v(band3) at=1.449u
+meas tran b0_end find v(band0) at=1.399u
+meas tran b1_end find v(band1) at=1.399u
+meas tran b2_end find v(band2) at=1.399u
+meas tran b3_end find v(band3) at=1.399u
 let code = (b0_end gt half) + 2 * (b1_end gt half) + 4 * (b2_end gt half) + 8 * (b3_end gt half)
 
 * held frequency over 20 cycles after done

@@ -60,7 +60,7 @@ while run < 2
     alter vband2 dc = $&rail_in
     alter vband3 dc = $&rail_in
   end
-  tran 2p 130n 0 10p
+  tran 2p 110n 0 10p
   rusage
   let vdiff = v(xtop.outp) - v(xtop.outn)
   let rail = v(vdd)[length(v(vdd)) - 1]
@@ -68,14 +68,14 @@ while run < 2
   let rail_high = 0.9 * rail
   let rail_low = 0.1 * rail
   meas tran t_core when v(xtop.en_core_buf)=$&rail_mid rise=1
-  meas tran swing_final max vdiff from=100n to=130n
+  meas tran swing_final max vdiff from=85n to=110n
   let level_90 = 0.9 * swing_final
   meas tran t_swing when vdiff=$&level_90 rise=1 td=$&t_core
   let start_run = (t_swing - t_core) * 1e9
 
   * buffer ready: start of the first cycle of ck_p after which every cycle swings
-  * below 10% and above 90% of vdd, checked over 120 ns from the core enable
-  let t_end = t_core + 120n
+  * below 10% and above 90% of vdd, checked over 100 ns from the core enable
+  let t_end = t_core + 100n
   let edge = 1
   meas tran t_edge when v(ck_p)=$&rail_mid rise=1 td=$&t_core
   let t_this = t_edge

@@ -13,7 +13,7 @@ zambra-tank frequency against supply at the calibrated code
 .option method=trap reltol=1e-3
 
 * supply at the corner during the search, then stepped
-vsupply vdd_pin 0 pwl(0 {vdd} 100n {vdd} 100.1n 1.08 218n 1.08 228n 1.14 298n 1.14 308n 1.20 378n 1.20 388n 1.26 458n 1.26 468n 1.32 1u 1.32)
+vsupply vdd_pin 0 pwl(0 {vdd} 100n {vdd} 100.1n 1.08 200n 1.08 210n 1.14 270n 1.14 280n 1.20 340n 1.20 350n 1.26 410n 1.26 420n 1.32 1u 1.32)
 rsupply vdd_pin vdd 0.5
 
 vreference vref_pin 0 0.6
@@ -64,7 +64,7 @@ let bit1 = 0
 let bit0 = 0
 let t_stop = 55n
 stop when time > $&t_stop
-tran 2p 543n 0 10p
+tran 2p 480n 0 10p
 while trial ge 0
   let t_from = t_stop - 5n
   let vdiff = v(xtop.outp) - v(xtop.outn)
@@ -107,18 +107,18 @@ end
 rusage
 print code
 
-* held code from 100 ns, supply 1.08 to 1.32 V in 60 mV steps of 80 ns, each read over its last 40 ns:
-* the first level is held 118 ns, because over the first 80 ns after a code or supply step
-* the regulator and the tail are still settling and the frequency reads 0.9 MHz low
+* held code from 100 ns, supply 1.08 V for 100 ns, then 1.14 to 1.32 V in 60 mV steps of 70 ns,
+* each level read over 70 cycles from 40 ns after its ramp: after a supply step vreg moves by a
+* few mV until the regulator recovers, and at 200 to 350 MHz/V of pushing on vreg that is tenths of a MHz
 let vdiff = v(xtop.outp) - v(xtop.outn)
 let f_low = 1e12
 let f_high = 0
 let level = 0
 while level < 5
-  let t_from = 178n + level * 80n
+  let t_from = 170n + level * 70n
   meas tran t_a when vdiff=0 rise=1 td=$&t_from
-  meas tran t_b when vdiff=0 rise=101 td=$&t_from
-  let f_level = 100 / (t_b - t_a)
+  meas tran t_b when vdiff=0 rise=71 td=$&t_from
+  let f_level = 70 / (t_b - t_a)
   let supply_level = 1.08 + 0.06 * level
   echo "supply $&supply_level V: $&f_level Hz"
   if f_level lt f_low

@@ -26,11 +26,11 @@ ren_reg en_reg_pin en_reg 1k
 ven_core en_core_pin 0 pwl(0 0 5n 0 5.1n {vdd})
 ren_core en_core_pin en_core 1k
 
-* band code 0, then 15 from 100 ns
-vband0 band0_pin 0 pwl(0 0 100n 0 100.05n {vdd})
-vband1 band1_pin 0 pwl(0 0 100n 0 100.05n {vdd})
-vband2 band2_pin 0 pwl(0 0 100n 0 100.05n {vdd})
-vband3 band3_pin 0 pwl(0 0 100n 0 100.05n {vdd})
+* band code 0, then 15 from 80 ns
+vband0 band0_pin 0 pwl(0 0 80n 0 80.05n {vdd})
+vband1 band1_pin 0 pwl(0 0 80n 0 80.05n {vdd})
+vband2 band2_pin 0 pwl(0 0 80n 0 80.05n {vdd})
+vband3 band3_pin 0 pwl(0 0 80n 0 80.05n {vdd})
 rband0 band0_pin band0 1k
 rband1 band1_pin band1 1k
 rband2 band2_pin band2 1k
@@ -53,13 +53,13 @@ save xtop.xosc.source xtop.xosc.tail xtop.xosc.tail_gate xtop.xosc.core_b
 save xtop.xosc.steer_gate xtop.vreg xtop.xosc.drive0 xtop.xosc.drive3
 save xtop.xosc.plate_p0 xtop.xosc.plate_n0 xtop.xosc.bias0
 save xtop.xosc.plate_p3a xtop.xosc.plate_n3a xtop.xosc.bias3
-tran 2p 240n 0 10p
+tran 2p 200n 0 10p
 rusage
 
 * swing, peak differential, late in each code
 let vdiff = v(xtop.outp) - v(xtop.outn)
-meas tran peak_code0 max vdiff from=60n to=95n
-meas tran peak_code15 max vdiff from=200n to=235n
+meas tran peak_code0 max vdiff from=45n to=75n
+meas tran peak_code15 max vdiff from=160n to=195n
 let swing_vpk = peak_code0
 if peak_code15 lt swing_vpk
   let swing_vpk = peak_code15
