@@ -119,23 +119,23 @@ startup.buffer_ready_ns        1.0  0.95 ns    at most 100 ns (buffer_startup)  
 Device stress under mismatch at ff_cold
 ---------------------------------------
 
-The drain-source stress row is closest to its limit at ff_cold with full Q, and mismatch runs in CI only at the typical corner. ``make mismatch-stress`` runs the swing bench at ff_cold with q_ratio 1.0 over 8 fixed-seed mismatch samples (``signoff sim signoff/zambra_tank.toml swing --corner ff_cold --at q_ratio=1.0 --samples 8 -j 2 --out build/mismatch_stress``). It is not part of CI. The run of 25 December 2026 used zt_osc as drawn and extracted, with the other blocks as transistors on their schematics, and took about 95 s of CPU a sample.
+The drain-source stress row is closest to its limit at ff_cold with full Q, and mismatch runs in CI only at the typical corner. ``make mismatch-stress`` runs the swing bench at ff_cold with q_ratio 1.0 over 8 fixed-seed mismatch samples (``signoff sim signoff/zambra_tank.toml swing --corner ff_cold --at q_ratio=1.0 --samples 8 -j 2 --out build/mismatch_stress``). It is not part of CI. The run of 26 December 2026 used zt_osc as drawn and extracted, with the other blocks as transistors on their schematics, and the regulator with its amplifier tail at seven units (see the design failures).
 
 =======  ===============  ===============  ==============
 sample   vds_max_v        vg_max_v         swing_vpk
 =======  ===============  ===============  ==============
-nominal  1.483 V          1.555 V          1.124 V
-1        1.453 V          1.538 V          1.099 V
-2        1.511 V          1.569 V          1.147 V
-3        1.455 V          1.536 V          1.100 V
-4        1.468 V          1.549 V          1.112 V
-5        1.502 V          1.578 V          1.140 V
-6        1.500 V          1.560 V          1.134 V
-7        1.493 V          1.570 V          1.129 V
-8        1.480 V          1.552 V          1.129 V
+nominal  1.491 V          1.562 V          1.123 V
+1        1.462 V          1.545 V          1.099 V
+2        1.520 V          1.576 V          1.146 V
+3        1.465 V          1.544 V          1.099 V
+4        1.477 V          1.557 V          1.112 V
+5        1.510 V          1.579 V          1.139 V
+6        1.502 V          1.568 V          1.133 V
+7        1.502 V          1.570 V          1.128 V
+8        1.488 V          1.559 V          1.119 V
 =======  ===============  ===============  ==============
 
-Samples 2 and 5 exceed the 1.5 V drain-source limit (1.511 and 1.502 V), and sample 6 reaches it (1.5001 V). The gate stress stays inside 1.65 V in every sample, at 1.578 V worst. The worst sample lies 28 mV above the nominal figure, twice the 14 mV that the 4.4 mV of vreg mismatch seen at tt gives through 3.1 V/V, so mismatch elsewhere in the core moves the amplitude as well. This run does not separate the sources. The case stands in signoff/pending with its figure. The row is not eased. The fix is a design change that widens the amplitude window, an amplitude loop or a tail that tracks the corner, which is not built yet.
+Four of the eight samples exceed the 1.5 V drain-source limit, by up to 20 mV (sample 2). The gate stress stays inside 1.65 V in every sample, at 1.579 V worst. The worst sample lies 29 mV above the nominal figure, twice the 14 mV that the 4.4 mV of vreg mismatch seen at tt gives through 3.1 V/V, so mismatch elsewhere in the core moves the amplitude as well. This run does not separate the sources. An earlier run of the same target, with the regulator's amplifier tail at four units, read 1.483 V nominal and 1.511 V worst. The case stands in signoff/pending with its figure. The row is not eased. The fix is a design change that widens the amplitude window, an amplitude loop or a tail that tracks the corner, which is not built yet.
 
 First cut on the schematic
 --------------------------

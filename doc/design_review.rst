@@ -26,7 +26,7 @@ Cases R1 to R10 are the findings of the design review of the plan, worked out on
      - A series enable switch steps the regulator load from 0.14 to 2.1 mA at en_core, and a loop compensated for the light load droops until the tail reference cuts off. Separately, 30 dB of rejection at 1 MHz leaves about 9 deg of margin.
      - serious
      - The tail runs from en into a dummy branch and en_core only steers it into the pair, so the load is constant. The pass gate has a start-up pull-down. The loop is compensated at both load states for 45 deg and rejects about 9 dB at 1 MHz, and pushing on vreg is held to 10 MHz/V.
-     - regulator bench (phase_margin_dummy_deg, phase_margin_pair_deg, settle_ns); startup rows. Pushing on vreg is not measured yet; it feeds the model's spur row, which is pending with the model
+     - regulator bench (phase_margin_dummy_deg, phase_margin_pair_deg, settle_ns, psrr_1mhz_db); startup rows. The model bench measures the pushing on vreg at -225 to -347 MHz/V, far above the 10 MHz/V planned, so the spur row rests on the regulator's rejection (see the design failures)
    * - R4
      - At -40 C TopMetal2 loses 25% of its resistance, so at ff_cold the core clips near 1.5 V differential with drain peaks near 1.55 to 1.6 V, while the same tail leaves little above 0.4 V at ss_hot with 70% Q and code 15.
      - serious
@@ -105,7 +105,7 @@ Cases R1 to R10 are the findings of the design review of the plan, worked out on
    * - D6
      - The amplitude window is narrow: 0.488 V at ss_hot with 70% Q and code 15 against 0.4 V, and 1.507 V of gate stress at ff_cold with full Q against 1.65 V. Extraction lowers the swing.
      - serious
-     - On the extracted core the swing at ss_hot with 70% Q first read 0.488 V, and 0.464 V once the bank's unit capacitors grew (case X1). The gate stress first read 1.774 V at ff_cold, from a switching transient (see the design failures), and reads 1.555 V after the bank's drive lines were moved away from its bias lines. The drain-source stress at ff_cold with full Q reads 1.483 V against 1.5 V, so the window is still narrow at both ends and an amplitude loop stays the next step.
+     - On the extracted core the swing at ss_hot with 70% Q first read 0.488 V, and 0.464 V once the bank's unit capacitors grew (case X1). The gate stress first read 1.774 V at ff_cold, from a switching transient (see the design failures), and reads 1.555 V after the bank's drive lines were moved away from its bias lines. The drain-source stress at ff_cold with full Q reads 1.491 V against 1.5 V, and up to 1.520 V under mismatch (case E1), so the window is still narrow at both ends and an amplitude loop stays the next step.
      - swing, stress_drain_source and stress_gate rows on the extracted core
    * - L1
      - Every whole-circuit deck alters the varactor's well diode by its instance path, and the swing bench reads 13 inner nets of the core. The extracted netlist is flat, so paths into the schematic's hierarchy would not exist there.
@@ -138,9 +138,9 @@ Cases R1 to R10 are the findings of the design review of the plan, worked out on
      - The first extracted core still missed by 7 MHz there (2.307 GHz). The bank's unit capacitors grew from 5.2 to 5.6 um in one direction, which widens the bank's range (see the design failures), and the crossing runs were made again on the extracted core.
      - crossing runs on the extracted core (doc/crossings.rst). The crossing corners are not locked, so no row holds this case in CI
    * - E1
-     - The drain-source stress at ff_cold with full Q reads 1.483 V against 1.5 V, and mismatch at tt moved vreg by up to 4.4 mV, about 14 mV of stress at 3.1 V/V. Mismatch had never run at ff_cold.
+     - The drain-source stress at ff_cold with full Q read 1.483 V against 1.5 V (1.491 V since the regulator change for the spur), and mismatch at tt moved vreg by up to 4.4 mV, about 14 mV of stress at 3.1 V/V. Mismatch had never run at ff_cold.
      - serious
-     - ``make mismatch-stress`` runs the swing bench at ff_cold with full Q over 8 fixed-seed samples, outside CI. Two samples exceed the limit (1.511 and 1.502 V) and one reaches it (1.5001 V). The case is listed in signoff/pending with its figure, and the row is not eased. The fix is a wider amplitude window (an amplitude loop or a tail that tracks the corner), which is not built yet.
+     - ``make mismatch-stress`` runs the swing bench at ff_cold with full Q over 8 fixed-seed samples, outside CI. Four samples exceed the limit, by up to 20 mV (1.520 V). The case is listed in signoff/pending with its figure, and the row is not eased. The fix is a wider amplitude window (an amplitude loop or a tail that tracks the corner), which is not built yet.
      - the mismatch-stress run (doc/crossings.rst); signoff/pending
    * - E2
      - signoff labels the rows of benches that hold the extracted core "met on the schematic", because the regulator, buffers and prescaler in the same benches are schematics, while the README called the same figures "extracted core".
@@ -156,7 +156,7 @@ Cases R1 to R10 are the findings of the design review of the plan, worked out on
      - With about 28 dB of rejection at 1 MHz, a circuit slip on vreg must push by some 240 MHz/V before the spur row fails, and a plan that takes the direct pushing from the buffers alone misses a direct path from vdd into the tank, such as the steering gate wired to the vdd-level en_core.
      - serious
      - K_dir is taken from the spirals, zt_osc, buffers, prescaler and kit drivers with vreg held by a source, and K_reg from zt_osc's own vreg pin moved with the centre taps. The planted slip draws the steering gate onto en_core in the layout.
-     - model bench (k_dir_mhz_v, k_reg_mhz_v, h_reg_db, spur_dbc); fault steering_gate_vdd, which must fail the spur row
+     - model bench (k_dir_mhz_v, k_reg_mhz_v, h_reg_db, spur_dbc); fault steering_gate_vdd, drawn in the schematic and the layout, which takes the spur to -15.6 dBc at ss_cold and -16.4 dBc at ss_hot
    * - M2
      - A frequency from the core-off capacitance plus a driven capacitance of the whole cell counts the pair's capacitance twice (about 8% in frequency), and 1/(2 pi sqrt(LC)) ignores the spirals' series loss (0.26 to 0.37%).
      - serious
@@ -175,8 +175,8 @@ Cases R1 to R10 are the findings of the design review of the plan, worked out on
    * - M5
      - The CPU budget left out the faults and the flow, which take a CI run of about 148 CPU minutes to about 180.
      - moderate
-     - The supply and power benches find their code by a four-trial search in the same run (stopping the transient after each trial) instead of a 16-code sweep. The README's CPU table lists every bench, fault and the flow.
-     - README CPU table, from the clean-clone CI run
+     - The supply and power benches find their code by a four-trial search in the same run (stopping the transient after each trial) instead of a 16-code sweep, the calibration ends 58 ns after done, and the swing, start-up and supply levels read shorter windows. The README's CPU table lists every bench, fault and the flow. The clean-clone CI run of 26 December took 189 CPU minutes and 29 minutes 51 seconds, on a host about a third slower than the one of 25 December, and its tt calibration run took 671 s, over the 10 minutes allowed for one run, which stands in signoff/pending.
+     - README CPU table, from the clean-clone CI run; signoff/pending
 
 Series resistance of the tank paths
 -----------------------------------

@@ -77,7 +77,7 @@ Band bottom at the slow-MOS fast-passives crossing
    The crossing runs on the extracted core read band_low at 2.307 GHz at slow_mos_fast_passives (ss, 1.08 V, 85 C, low MIM capacitance), against at most 2.30 GHz, where the first cut's schematic had read 2.331 GHz. The low MIM capacitance shrinks the bank more than the slow transistors add. Each unit capacitor is now 5.2 by 5.6 um instead of 5.2 by 5.2 um, which adds about 8% to the bank's range and almost nothing to an off unit. band_low then read 2.276 GHz there, band_high at least 2.742 GHz at fast_mos_slow_passives, and varactor_tuning fell from 2.06 to 1.90 units at ss_hot against 1.75 (extracted core, `signoff sim benches/crossings.toml bands tank` over the locked corners and the crossings).
 
 Drain-source stress under mismatch at ff_cold
-   The swing bench at ff_cold with full Q over 8 fixed-seed mismatch samples (``make mismatch-stress``, extracted core) read 1.511 V of drain-source stress in one sample and 1.502 V in another, against 1.5 V, where the nominal run reads 1.483 V. The tail current is set for the swing at ss_hot with 70% Q, and at ff_cold the same current leaves only 17 mV of margin, which mismatch in the core and the regulator takes up. This is not fixed. It needs a wider amplitude window (an amplitude loop, or a tail current that tracks the corner), and the case stands in signoff/pending until then.
+   The swing bench at ff_cold with full Q over 8 fixed-seed mismatch samples (``make mismatch-stress``, extracted core) read up to 1.520 V of drain-source stress, and four samples above 1.5 V, where the nominal run reads 1.491 V. The tail current is set for the swing at ss_hot with 70% Q, and at ff_cold the same current leaves only 9 mV of margin, which mismatch in the core and the regulator takes up. This is not fixed. It needs a wider amplitude window (an amplitude loop, or a tail current that tracks the corner), and the case stands in signoff/pending until then.
 
 Supply spur at the slow corners
-   The first run of the model bench (extracted core) read a spur of -25.1 dBc at ss_cold and -26.03 dBc at ss_hot against -26 dBc. The pushing on vreg is -225 to -347 MHz/V, far above the 10 MHz/V of the plan, because the tail's reference current is set by a resistor from vreg, so the swing follows vreg at 2.1 to 2.9 V/V and the core's capacitance moves with the swing. The direct pushing from vdd is below 1 MHz/V, so the spur is set by the regulator's rejection at 1 MHz, which was 27.7 dB at ss_hot and 30.7 dB at ss_cold. The regulator's amplifier tail now holds seven copies of its reference device instead of four (32 uA typical instead of 18 uA), which raised the rejection at 1 MHz by 3 dB at every corner (30.8 dB at ss_hot, 33.9 dB at ss_cold) and lowered the worst phase margin from 63.7 to 56.5 deg at ff_cold. The larger current also raised vreg by 2 to 3 mV through the amplifier's offset, and the upper divider resistor was shortened from 20.15 to 19.95 um to bring vreg back within 1.1 mV of its earlier level at every corner. The model bench then read -28.9 dBc at ss_hot and -28.0 dBc at ss_cold (``signoff sim signoff/zambra_tank.toml model --corner ss_hot,ss_cold``). A tail reference that does not follow vreg would remove the cause, and is not built.
+   The first run of the model bench (extracted core) read a spur of -25.1 dBc at ss_cold and -26.03 dBc at ss_hot against -26 dBc. The pushing on vreg is -225 to -347 MHz/V, far above the 10 MHz/V of the plan, because the tail's reference current is set by a resistor from vreg, so the swing follows vreg at 2.1 to 2.9 V/V and the core's capacitance moves with the swing. The direct pushing from vdd is below 1 MHz/V, so the spur is set by the regulator's rejection at 1 MHz, which was 27.7 dB at ss_hot and 30.7 dB at ss_cold. The regulator's amplifier tail now holds seven copies of its reference device instead of four (32 uA typical instead of 18 uA), which raised the rejection at 1 MHz by 3 dB at every corner (30.8 dB at ss_hot, 33.9 dB at ss_cold) and lowered the worst phase margin from 63.7 to 56.5 deg at ff_cold. The nominal drain-source stress at ff_cold with full Q rose from 1.483 to 1.491 V. The larger current also raised vreg by 2 to 3 mV through the amplifier's offset, and the upper divider resistor was shortened from 20.15 to 19.95 um to bring vreg back within 1.1 mV of its earlier level at every corner. The model bench then read -28.9 dBc at ss_hot and -28.0 dBc at ss_cold (``signoff sim signoff/zambra_tank.toml model --corner ss_hot,ss_cold``). A tail reference that does not follow vreg would remove the cause, and is not built.

@@ -1,0 +1,365 @@
+zambra-tank
+===========
+
+2.5 GHz self-calibrating LC oscillator, IHP SG13G2
+
+Description
+-----------
+
+zambra-tank generates the 2.5 GHz clock of an optical-link transceiver. An NMOS cross-coupled core drives a tank of two TopMetal2 spirals, a 4-bit binary bank of MIM capacitors on NMOS switches and an AC-coupled SVaricap pair whose well is tuned by vctrl. The core runs from its own linear regulator (vreg, 0.85 V), so it shares the 1.2 V supply with digital logic. Two self-biased buffers drive the complementary clock outputs, and a TSPC divide-by-8 prescaler feeds the search logic.
+
+After enable the search logic binary-searches the bank against the 156.25 MHz reference. For each bit it counts ck_div8 edges over 32 reference cycles and keeps the bit when the count is at least 64, so the oscillator ends on the largest code that still runs at or above 2.5 GHz. The code is then held, done is asserted, and the varactor is left to the loop that uses the clock.
+
+.. code-block:: text
+
+    vdd ──┬───────────────────────────────┬───────────────┐
+          │  zt_regulator                 │               │
+    vref ─┤  5T OTA, PMOS pass ─── vreg   │               │
+          └──────────────┬────────────────┘               │
+                 zt_spiral x2, centre tap at vreg         │
+           outp ─────────┴──────── outn                   │
+             │  zt_osc (drawn): pair, tail mirror,        │
+             │  RC filter, 4-bit bank, SVaricap pair      │
+             ├── zt_buffer ── ck_p ──► zt_prescaler ÷8 ── ck_div8
+             └── zt_buffer ── ck_n                        │
+                                                          ▼
+    ref_clk, en, rst_n ──────────────────────────► zt_search
+                          band[3:0], en_reg, en_core, done
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 16 54
+
+   * - Pin
+     - Direction
+     - Domain
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.08 to 1.32 V
+     - shared with digital logic
+   * - vref
+     - input
+     - analog
+     - regulator reference, 0.60 V through 10 kOhm
+   * - vctrl
+     - input
+     - analog
+     - varactor well control, 0.2 to 1.0 V, 0.6 V at mid-control
+   * - ref_clk
+     - input
+     - vdd, CMOS
+     - 156.25 MHz reference
+   * - en
+     - input
+     - vdd, CMOS
+     - enable, passes a two-stage synchroniser
+   * - rst_n
+     - input
+     - vdd, CMOS
+     - asynchronous reset, released synchronously in each clock domain
+   * - ck_p, ck_n
+     - output
+     - vdd, CMOS
+     - 2.5 GHz clock, each rated for a sg13g2_inv_4 and 20 fF
+   * - ck_div8
+     - output
+     - vdd, CMOS
+     - ck_p divided by 8, also the search logic's count clock
+   * - band[3:0]
+     - output
+     - vdd, CMOS
+     - held bank code
+   * - done
+     - output
+     - vdd, CMOS
+     - asserted when the code is held
+
+The internal enables en_reg (regulator and core bias) and en_core (tail steered into the pair) come from the search logic and are driven into the analog blocks by sg13g2_buf_2 cells. The core, bank and varactor run from vreg. The buffers, prescaler and logic run from vdd.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Parameter
+     - Minimum
+     - Typical
+     - Maximum
+   * - supply vdd
+     - 1.08 V
+     - 1.20 V
+     - 1.32 V
+   * - junction temperature
+     - -40 C
+     - 27 C
+     - 85 C
+   * - reference vref
+     -
+     - 0.60 V
+     -
+   * - varactor control vctrl
+     - 0.2 V
+     - 0.6 V
+     - 1.0 V
+   * - reference clock ref_clk
+     -
+     - 156.25 MHz
+     -
+
+Calibration sequence
+--------------------
+
+All times are in cycles of ref_clk (6.4 ns).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 55 15 15
+
+   * - Phase
+     - Cycles
+     - Time
+   * - en through its synchroniser, en_reg asserted
+     - 2
+     - 13 ns
+   * - regulator, core bias, tail filter and dummy branch settle, then en_core
+     - 32
+     - 205 ns
+   * - core start-up and buffer bias, then the first trial code (band[3] set)
+     - 16
+     - 102 ns
+   * - each bit: settle after the code change
+     - 4
+     - 26 ns
+   * - each bit: count window of ck_div8 edges
+     - 32
+     - 205 ns
+   * - each bit: count frozen, read and compared with 64
+     - 3
+     - 19 ns
+   * - en to done, four bits
+     - 206
+     - 1.32 us
+
+A target outside the bank's range ends on code 0 or 15 with done asserted. If the oscillator never starts, no ck_div8 edge arrives and the search ends on code 0 with done asserted. Deasserting en or rst_n restarts the sequence.
+
+Electrical characteristics
+--------------------------
+
+Minimum and maximum are taken over the corners tt (1.20 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C), with resistors and capacitors at their matching extremes, and over the spirals at their stated Q and at 70% of it where the row asks. Typical is tt with full Q. Every figure comes from the clean-clone CI run of 26 December 2026 (``signoff run signoff/zambra_tank.toml``). The source column says what was simulated: "extracted core" means zt_osc as drawn and extracted, with the regulator, buffers, prescaler and kit drivers as transistors on their schematics and the spirals from their Greenhouse model; "model" means model/oscillator.py on block runs of the same netlists at the same corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 11 11 11 14 23
+
+   * - Parameter
+     - Minimum
+     - Typical
+     - Maximum
+     - Limit
+     - Source
+   * - calibrated frequency error from 2.500 GHz, vctrl 0.6 V
+     - 0.02%
+     - 0.67%
+     - 1.15%
+     - at most 4%
+     - extracted core, search in the loop
+   * - held code
+     - 6
+     - 6
+     - 7
+     -
+     - extracted core, search in the loop
+   * - en to done
+     - 1.342 us
+     - 1.342 us
+     - 1.342 us
+     -
+     - extracted core, search in the loop
+   * - lowest band, code 15 at vctrl 0.2 V
+     - 2.156 GHz
+     - 2.204 GHz
+     - 2.239 GHz
+     - at most 2.30 GHz
+     - extracted core
+   * - highest band, code 0 at vctrl 1.0 V
+     - 2.771 GHz
+     - 2.797 GHz
+     - 2.862 GHz
+     - at least 2.70 GHz
+     - extracted core
+   * - overlap of adjacent bands
+     - 25.7 MHz
+     - 30.2 MHz
+     - 40.3 MHz
+     - at least 0
+     - extracted core
+   * - differential tank swing, smaller of codes 0 and 15
+     - 0.466 V
+     - 0.844 V
+     - 1.124 V
+     - at least 0.4 V peak
+     - extracted core
+   * - drain-source stress, pair, tail and bank devices
+     -
+     - 1.253 V
+     - 1.491 V
+     - at most 1.5 V
+     - extracted core
+   * - gate stress
+     -
+     - 1.401 V
+     - 1.563 V
+     - at most 1.65 V
+     - extracted core
+   * - start-up, en_core to 90% of the swing
+     - 5.1 ns
+     - 6.1 ns
+     - 8.7 ns
+     - at most 100 ns
+     - extracted core
+   * - buffer ready, en_core to full-swing ck_p
+     - 0.8 ns
+     - 3.4 ns
+     - 6.5 ns
+     - at most 100 ns
+     - extracted core
+   * - frequency change over vdd 1.08 to 1.32 V, held code
+     - 0.12 MHz
+     - 0.25 MHz
+     - 0.33 MHz
+     - at most 1 MHz
+     - extracted core
+   * - supply current at 1.2 V, running, transistors
+     -
+     - 2.62 mA
+     -
+     - at most 10 mA
+     - extracted core
+   * - search logic current at 1.2 V, beside the above
+     -
+     - 0.58 mA
+     -
+     -
+     - flow power report, typical library, ref_clk 156.25 MHz, ck_div8 312.5 MHz
+   * - spur from 10 mV of ripple at 1 MHz on vdd
+     - -35.5 dBc
+     - -31.5 dBc
+     - -28.0 dBc
+     - at most -26 dBc
+     - model
+   * - phase noise at 1 MHz offset (estimate)
+     - -119.5 dBc/Hz
+     - -116.7 dBc/Hz
+     - -114.5 dBc/Hz
+     - at most -112 dBc/Hz (stretch)
+     - model, Leeson with a noise factor from .noise
+   * - model frequency against the transistors at the held code
+     - 0.12%
+     - 0.12%
+     - 0.56%
+     - at most 1%
+     - model and extracted core
+   * - pushing on vreg, K_reg
+     - -347 MHz/V
+     - -266 MHz/V
+     - -225 MHz/V
+     -
+     - model bench, zt_osc with its spirals
+   * - direct pushing from vdd, K_dir
+     - -0.36 MHz/V
+     - 0.20 MHz/V
+     - 0.98 MHz/V
+     -
+     - model bench, vreg held
+   * - regulator rejection at 1 MHz, loaded by zt_osc
+     - 30.8 dB
+     - 34.4 dB
+     - 37.5 dB
+     -
+     - model bench
+   * - regulator phase margin, worst load state
+     - 56.5 deg
+     - 62.0 deg
+     - 69.0 deg
+     - at least 45 deg
+     - regulator with zt_osc as load
+   * - regulator settling, en to 1% of vreg
+     - 57.9 ns
+     - 70.5 ns
+     - 87.1 ns
+     - at most 150 ns
+     - regulator with zt_osc as load
+   * - varactor span, vctrl 0.2 to 1.0 V
+     - 1.90 units
+     - 2.23 units
+     - 2.66 units
+     - at least 1.75 bank units
+     - extracted core, core held off
+
+Under device mismatch at tt (8 fixed-seed samples) the band overlap stays at least 29.5 MHz and vreg within 4.6 mV of 17/12 of vref, and the prescaler divides by 8 at 1.5 and 3.3 GHz in every sample. At ff_cold with full Q, mismatch takes the drain-source stress above 1.5 V in four of eight samples, up to 1.520 V (``make mismatch-stress``, outside CI). That case is unmet and stands in signoff/pending.
+
+The calibration resolves one count of the 32-cycle window (1.56% of 2.5 GHz) and one band step, so the held code can sit one step either side of 2.5 GHz, depending on the phase of the window against ck_div8. The model gives code 6 at every corner for one phase and code 7 for the other.
+
+The phase noise is an estimate. ngspice has no periodic noise analysis, so the noise factor (6.1 to 10.3) comes from .noise of the core at 16 frozen phases of the driven cycle, weighted by the tank's sensitivity. Flicker noise is not modelled, so the curve starts at 1 MHz.
+
+Search logic
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 25 30
+
+   * - Check
+     - Result
+     - Run
+   * - self-checking search bench, 37 cases on the model's corner tables
+     - no failure
+     - Icarus, benches/logic/run.py
+   * - reset test, unknown band, en_reg, en_core or done
+     - none in 2781 samples
+     - Icarus, benches/logic/run.py
+   * - stock OpenROAD flow, violations after detailed routing
+     - none
+     - flow/run.py, ihp-sg13g2
+   * - worst setup or hold slack, slow library, 5% derate
+     - 0.218 ns
+     - flow/run.py, read back with one corner loaded
+   * - worst setup or hold slack, fast library, 5% derate
+     - 0.117 ns
+     - flow/run.py, read back with one corner loaded
+
+The flow places 247 standard cells (46 flip-flops) on a die of 130 by 130 um. ref_clk is constrained at 6.4 ns and ck_div8 at 2.42 ns, the prescaler's 3.3 GHz top divided by 8. The window gate, clear and count bus cross between the clocks with a bound of one destination period each and no hold check.
+
+Curves
+------
+
+.. figure:: frequency_per_code.png
+
+   Frequency per band code at vctrl 0.6 V at each corner, from the model; the crosses are the transistor runs at the held code (extracted core). CI run of 26 December 2026.
+
+.. figure:: swing.png
+
+   Differential tank swing, the smaller of codes 0 and 15, at each corner with full and 70% spiral Q (extracted core). CI run of 26 December 2026.
+
+.. figure:: frequency_supply.png
+
+   Frequency change against vdd at the code that the supply bench's search holds, relative to 1.08 V, at each corner with full and 70% spiral Q (extracted core). The levels are plotted as the bench prints them, to 10 kHz. CI run of 26 December 2026.
+
+.. figure:: phase_noise.png
+
+   Phase noise against offset at the model's held code at each corner. This is a Leeson estimate with a noise factor from .noise, not a periodic noise analysis. CI run of 26 December 2026.
+
+Layout
+------
+
+.. figure:: zt_osc_layout.png
+
+   zt_osc as drawn by layout/zt_osc.py: varactor, coupling and trim capacitors at the top, the 4 by 4 common-centroid bank in the middle, the pair, tail and enables at the bottom.
+
+zt_osc measures 121.2 by 250.4 um (30,348 um2). It passes the kit's KLayout DRC (main and maximal decks) and LVS against ip/zt_osc.spice, with 60 transistors. The spirals are not drawn: they are modelled and sit outside the cell, one side apart, on the TopMetal2 buses that leave the top edge. The regulator, buffers, prescaler and the search logic's cells are not drawn in this release.

@@ -22,42 +22,45 @@ zambra-tank is a self-calibrating 2.5 GHz LC oscillator for the clock unit of an
 
 ## Results
 
-Figures from `signoff run signoff/zambra_tank.toml` on 25 December 2026, worst over tt, ss_hot, ss_cold and ff_cold and, where the row asks, over full and 70% spiral Q. Every bench that holds the core simulates zt_osc as drawn and extracted (layout/zt_osc.py, then layout/extract.py), with the other blocks as transistors on their schematics and the spirals from the Greenhouse model. The column "view" says which. 
+Figures from the clean-clone CI run of 26 December 2026 (`signoff run signoff/zambra_tank.toml`), worst over tt, ss_hot, ss_cold and ff_cold and, where the row asks, over full and 70% spiral Q. The column "view" says what was simulated. "Extracted core" means zt_osc as drawn and extracted (layout/zt_osc.py, then layout/extract.py), with the regulator, buffers, prescaler and kit drivers as transistors on their schematics and the spirals from the Greenhouse model; signoff's own table calls these rows "met on the schematic" because those other blocks are schematics. "Model" means model/oscillator.py on block runs of the same netlists at the same corner. The run ends SIGNOFF PASS.
+
 | row | limit | worst figure | where | view | state |
 | --- | --- | --- | --- | --- | --- |
-| function_tt (calibrated frequency error, tt) | at most 4% | 0.67% (code 6, 2.5167 GHz) | tt | extracted core | met |
-| calibrated_frequency | at most 4% | 0.91% (code 6, 2.5227 GHz) | ss_cold, full Q | extracted core | met |
-| band_low (code 15, vctrl 0.2 V) | at most 2.30 GHz | 2.239 GHz | ff_cold, 70% Q | extracted core | met |
-| band_high (code 0, vctrl 1.0 V) | at least 2.70 GHz | 2.771 GHz | ff_cold, full Q | extracted core | met |
-| band_overlap | at least 0 | 25.9 MHz | ss_hot, full Q | extracted core | met |
-| band_overlap_mismatch | at least 0 | 29.3 MHz | tt, 8 mismatch samples | extracted core | met |
-| swing | at least 0.4 V peak | 0.464 V (code 15) | ss_hot, 70% Q | extracted core | met |
-| startup | at most 100 ns | 8.7 ns | ss_hot, 70% Q | extracted core | met |
-| buffer_startup | at most 100 ns | 6.5 ns | ss_hot, 70% Q | extracted core | met |
-| supply_shift (1.08 to 1.32 V at the calibrated code) | at most 1 MHz | 0.27 MHz | ss_hot, 70% Q | extracted core | met |
-| supply_current | at most 10 mA | 2.61 mA | tt | extracted core | met |
-| regulator_stability | at least 45 deg | 63.7 deg | ff_cold | extracted core as load | met |
-| spur | at most -26 dBc | | | | not met yet: the model is not built |
-| model_agreement | at most 1% | | | | not met yet: the model is not built |
-| phase_noise (stretch) | at most -112 dBc/Hz | | | | not measured: the model is not built |
-| search_bench, reset_test | no failures, no unknown output | | | | not met yet: the logic's benches are not built |
-| flow_violations, flow_slack_slow, flow_slack_fast | none, at least 0 ns | | | | not met yet: the flow is not run |
+| function_tt (calibrated frequency error, tt) | at most 4% | 0.67% (code 6, 2.5167 GHz) | tt | extracted core, other blocks on their schematics | met |
+| calibrated_frequency | at most 4% | 1.15% (code 7, 2.4713 GHz) | ss_hot, full Q | extracted core, other blocks on their schematics | met |
+| band_low (code 15, vctrl 0.2 V) | at most 2.30 GHz | 2.239 GHz | ff_cold, 70% Q | extracted core, other blocks on their schematics | met |
+| band_high (code 0, vctrl 1.0 V) | at least 2.70 GHz | 2.771 GHz | ff_cold, full Q | extracted core, other blocks on their schematics | met |
+| band_overlap | at least 0 | 25.7 MHz | ss_hot, full Q | extracted core, other blocks on their schematics | met |
+| band_overlap_mismatch | at least 0 | 29.5 MHz | tt, 8 mismatch samples | extracted core, other blocks on their schematics | met |
+| swing | at least 0.4 V peak | 0.466 V (code 15) | ss_hot, 70% Q | extracted core, other blocks on their schematics | met |
+| startup | at most 100 ns | 8.7 ns | ss_hot, 70% Q | extracted core, other blocks on their schematics | met |
+| buffer_startup | at most 100 ns | 6.5 ns | ss_hot, 70% Q | extracted core, other blocks on their schematics | met |
+| supply_shift (1.08 to 1.32 V at the searched code) | at most 1 MHz | 0.33 MHz | tt, 70% Q | extracted core, other blocks on their schematics | met |
+| spur (10 mV, 1 MHz on vdd) | at most -26 dBc | -28.0 dBc | ss_cold | model | met |
+| supply_current | at most 10 mA | 2.62 mA | tt | extracted core, other blocks on their schematics | met |
+| regulator_stability | at least 45 deg | 56.5 deg | ff_cold | regulator with the extracted core as load | met |
+| model_agreement | at most 1% | 0.56% (2.5240 against 2.5100 GHz, code 6) | ss_hot | model against extracted core | met |
+| phase_noise (stretch), at 1 MHz | at most -112 dBc/Hz | -114.5 dBc/Hz (estimate from .noise) | ss_hot | model | met |
+| search_bench | no failed case | 0 of 37 | | Icarus, model's corner tables | met |
+| reset_test | no unknown output | 0 of 2781 samples | | Icarus | met |
+| flow_violations | none | 0 | | stock OpenROAD flow | met |
+| flow_slack_slow, flow_slack_fast | at least 0 ns | 0.218 ns, 0.117 ns | slow, fast library, 5% derate | stock OpenROAD flow | met |
 
-The calibration resolves one count of the 32-cycle window (1.56% of 2.5 GHz) and one band step (about 1.5%), so a held code can sit up to one step either side of 2.5 GHz. On the earlier schematic code 7 ran at 2.4876 GHz at tt, where a window holds 63 or 64 edges depending on phase, and the search kept it 0.5% low. On the extracted core the search holds code 6 at tt, at 2.5167 GHz.
+The logic's own current, from one power report of the flow with the typical library at ref_clk and a 312.5 MHz ck_div8, is 0.58 mA at 1.2 V, beside the 2.62 mA of the transistors above. The calibration resolves one count of the 32-cycle window (1.56% of 2.5 GHz) and one band step (about 1.5%), so a held code can sit up to one step either side of 2.5 GHz. The model gives code 6 for one phase of the window and code 7 for the other at every corner, and the transistor runs held 6 or 7.
 
 Rows of the project's own, from the same run:
 
 | row | limit | worst figure | where | view |
 | --- | --- | --- | --- | --- |
-| stress_drain_source (pair, tail, steering and bank devices) | at most 1.5 V | 1.483 V | ff_cold, full Q | extracted core |
-| stress_gate | at most 1.65 V | 1.555 V | ff_cold, full Q | extracted core |
+| stress_drain_source (pair, tail, steering and bank devices) | at most 1.5 V | 1.491 V | ff_cold, full Q | extracted core, other blocks on their schematics |
+| stress_gate | at most 1.65 V | 1.563 V | ff_cold, full Q | extracted core, other blocks on their schematics |
 | buffer_supply_capacitance (tank side, 1.08 against 1.32 V) | at most 0.23 fF | 0.115 fF | ff_cold | schematic |
 | varactor_tuning (span over vctrl 0.2 to 1.0 V) | at least 1.75 bank units | 1.90 | ss_hot | extracted core |
-| regulator_settling (en to 1% of vreg) | at most 150 ns | 100.5 ns | ss_hot | extracted core as load |
-| regulator_level_mismatch (vreg against 17/12 of vref) | within 25 mV | 4.4 mV | tt, 8 mismatch samples | schematic |
+| regulator_settling (en to 1% of vreg) | at most 150 ns | 87.1 ns | ss_hot | regulator with the extracted core as load |
+| regulator_level_mismatch (vreg against 17/12 of vref) | within 25 mV | 4.6 mV | tt, 8 mismatch samples | regulator with the extracted core as load |
 | prescaler_range, prescaler_range_low (divide by 8 at 3.3 and 1.5 GHz) | exact | exact | every corner, 8 mismatch samples, and ff at 1.08 V and 85 C | schematic |
 
-The drawn core alone, from `signoff run signoff/zt_osc.toml` on the same day, which ends SIGNOFF PASS:
+The drawn core alone, from `signoff run signoff/zt_osc.toml` in the same CI run, which ends SIGNOFF PASS:
 
 | item | limit | figure |
 | --- | --- | --- |
@@ -69,53 +72,108 @@ The drawn core alone, from `signoff run signoff/zt_osc.toml` on the same day, wh
 
 The extraction step prints the wiring capacitance on the tank nodes: 170.8 fF on outp (73.2 fF to vss, 41.5 fF to outn, 14.2 fF to the varactor gate) and 177.5 fF on outn. Two 4 um trim capacitors (about 100 fF per side) centre the bands on it.
 
-The verdict of the whole-circuit run is SIGNOFF OPEN: every failing row is on the pending list in signoff/pending, with its reason. The drain-source stress at ff_cold leaves 17 mV of margin, so the amplitude window stays narrow. The wiring resistance of the tank paths is not extracted (capacitance only); doc/design_review.rst gives an estimate.
+Five planted faults are caught in the same runs: the spiral model's mutual-inductance sign (pytest), a feed-forward slip in the regulator (regulator_stability), the steering switch's gate wired to the vdd-level en_core in the schematic and the layout (spur: -15.6 dBc at ss_cold and -16.4 dBc at ss_hot), the search keeping a bit at 63 edges (search_bench), and a misplaced via in zt_osc's layout (lvs).
+
+One case is unmet and stands in signoff/pending. At ff_cold with full Q, device mismatch takes the drain-source stress above 1.5 V in four of eight fixed-seed samples, up to 1.520 V (`make mismatch-stress`, outside CI, doc/crossings.rst), where the nominal run reads 1.491 V. The amplitude window is narrow at both ends, and an amplitude loop or a tail that tracks the corner is the fix. The pushing on vreg is -225 to -347 MHz/V, so the spur row rests on the regulator's 31 to 38 dB of rejection at 1 MHz. The wiring resistance of the tank paths is not extracted (capacitance only); doc/design_review.rst gives an estimate.
 
 ## Use
 
-The kit must be installed under `$PDK_ROOT` (ihp-sg13g2), with ngspice 45, Icarus Verilog 13, KLayout, Python 3.13 and the project's sign-off tool `signoff` on the path. The drawn core is extracted by klayout-pex 0.11.1, which the Makefile installs into a Python 3.13 virtual environment under build/kpex. Two commands do the set-up and the work on a fresh machine:
+The kit must be installed under `$PDK_ROOT` (ihp-sg13g2), with ngspice 45, Icarus Verilog 13, KLayout, Python 3.13, OpenROAD and Yosys, OpenROAD-flow-scripts under `$FLOW_HOME` (default /opt/orfs/flow) and the project's sign-off tool `signoff` on the path. The drawn core is extracted by klayout-pex 0.11.1, which the Makefile installs into a Python 3.13 virtual environment under build/kpex. The model uses numpy, scipy and scikit-rf, and the datasheet's curves matplotlib, all from requirements.txt.
 
 | command | what it does |
 | --- | --- |
-| `make calibrate` | installs the Python packages, builds the spiral netlist and the logic, and runs the whole circuit calibrating at the typical corner; it prints the held code, its frequency and the error |
+| `make calibrate` | installs the Python packages, builds the spiral netlist, the logic and zt_osc's extraction, and runs the whole circuit calibrating at the typical corner; it prints the held code, its frequency and the error |
 | `make check` | the test command: builds everything from source (spiral netlist, logic, zt_osc's layout and its extraction), runs pytest, `signoff run` on signoff/zambra_tank.toml and signoff/zt_osc.toml, and prints signoff/pending |
+| `make bench BENCH=swing CORNER=ss_hot` | one bench at one corner while designing |
+| `make logic`, `make flow` | the search logic's Icarus benches, and its stock flow, by hand (build/logic, build/flow) |
+| `make periods` | the model bench at the four corners, and its frequency tables copied to tests/cases for the logic bench |
+| `make crossings` | each block's shortest bench at the three crossings outside the locked corners (doc/crossings.rst) |
+| `make mismatch-stress` | the swing bench at ff_cold with full Q over 8 mismatch samples (doc/crossings.rst) |
+| `make plot`, `make figures` | the layout plot, and the datasheet's curves from a whole signoff run (`SIGNOFF_RUN=` names its folder) |
 
-`make bench BENCH=swing CORNER=ss_hot` runs one bench at one corner while designing. `make crossings` runs each block's shortest bench at the three crossings outside the locked corners (doc/crossings.rst), and `make plot` redraws doc/zt_osc_layout.png from the built layout.
-
-`signoff` is a tool that the project needs and does not contain. It runs the benches at every corner, holds each figure to the specification and prints a verdict on its last line. Only SIGNOFF PASS is signed off. While open items remain, the verdict is SIGNOFF OPEN, and every open item is listed with its reason in signoff/pending, which CI prints.
+`signoff` is a tool that the project needs and does not contain. It runs the benches at every corner, holds each figure to the specification and prints a verdict on its last line. Only SIGNOFF PASS is signed off. Open items are listed with their reasons in signoff/pending, which CI prints.
 
 ## Files
 
 | path | contents |
 | --- | --- |
 | ip/ | one hand-written SPICE subcircuit a block, the generated spiral netlist and the top level; ip/zt_osc.spice holds the drawn core (pair, tail, filter, bank and varactor) as one flat cell |
-| layout/ | layout/zt_osc.py draws zt_osc from three regions (core.py, bank.py and its own varactor region); extract.py turns klayout-pex's netlist into the one the benches simulate; plot.py draws the layout plot |
+| layout/ | layout/zt_osc.py draws zt_osc from three regions (core.py, bank.py and its own varactor region) with one drawing helper (drawing.py); extract.py turns klayout-pex's netlist into the one the benches simulate; plot.py draws the layout plot |
 | rtl/ | the search logic in SystemVerilog |
-| model/spiral.py | the Greenhouse spiral model, which writes ip/zt_spiral.spice |
-| benches/ | plain ngspice testbenches, one a figure group |
+| model/ | spiral.py, the Greenhouse spiral model, which writes ip/zt_spiral.spice; oscillator.py, the system model; bench.py, its command bench; tables.py, which copies the model's frequency tables |
+| benches/ | plain ngspice testbenches, one a figure group; benches/logic/ holds the Icarus benches of the search logic |
+| flow/ | the stock OpenROAD flow's design configuration, SDC and read-back for the search logic |
 | signoff/ | the sign-off configurations (zambra_tank.toml, kind models, for the whole circuit; zt_osc.toml, kind analog, for the drawn core), the copies of the locked limits and the pending list |
-| tests/ | pytest, its inputs under tests/cases, and planted faults under tests/faults |
-| doc/ | the design review, the design failures met on the way, the crossing runs and the layout plot (doc/zt_osc_layout.png, drawn by layout/plot.py) |
+| tests/ | pytest, its inputs under tests/cases (the model's frequency tables among them), and planted faults under tests/faults |
+| doc/ | the datasheet with its curves (drawn by doc/figures.py), the design review, the design failures met on the way, the crossing runs and the layout plot |
 
 ## Benches
 
-Every bench is a plain ngspice deck in benches/, run by signoff at each corner it names (tt at 1.20 V and 27 C, ss_hot at 1.08 V and 85 C, ss_cold at 1.08 V and -40 C, ff_cold at 1.32 V and -40 C) and, where a row asks, with the spirals' losses raised to 70% Q. Each deck leaves its time in its run log (ngspice's rusage after every analysis). The times below are ngspice's elapsed times of single runs at tt with the extracted core, in the whole `signoff run` of 25 December 2026, in which eight single-threaded runs shared eight cores, so each is close to its CPU time. That run took 138 CPU minutes for signoff/zambra_tank.toml and 5 for signoff/zt_osc.toml. The whole of .ci/run on a clean clone with an empty HOME, timed by /usr/bin/time, took 148 CPU minutes (20 minutes on eight cores), against the 200 CPU minutes that CI may use. A machine a third slower would come close to that bound, so benches still to come need time saved elsewhere first.
+Every deck bench is a plain ngspice deck in benches/, run by signoff at each corner it names (tt at 1.20 V and 27 C, ss_hot at 1.08 V and 85 C, ss_cold at 1.08 V and -40 C, ff_cold at 1.32 V and -40 C) and, where a row asks, with the spirals' losses raised to 70% Q. The model, logic and flow benches are command benches. The times below come from the clean-clone CI run of 26 December 2026, in which eight single-threaded runs shared eight cores: a deck's time is ngspice's elapsed time from its log, which is close to its CPU time there. The same tt calibration deck took 493 s in an earlier run of the same kind on 25 December, so this host ran about a third slower.
 
-| bench | what it runs | prints | time at tt |
-| --- | --- | --- | --- |
-| calibrate | whole circuit from en, search logic in Icarus through d_cosim, vctrl 0.6 V, 1.45 us | cal_error_pct, code, done_ns, freq_ghz | 493 s |
-| bands | regulator, spirals, zt_osc and both buffers, code stepped 15 to 0 every 8 ns at vctrl 0.2 and 1.0 V | band_low_ghz, band_high_ghz, overlap_mhz | 70 s |
-| swing | whole circuit from a settled regulator, code 0 then 15 | swing_vpk, vds_max_v, vg_max_v | 80 s |
-| startup | whole circuit from a settled regulator, en_core at 5 ns with a 50 uV differential kick, 130 ns at each of codes 0 and 15 | startup_ns, buffer_ready_ns | 86 s |
-| supply | whole circuit, the calibrated code found by a sweep, then vdd at 1.08 V for 180 ns and at 1.14, 1.20, 1.26 and 1.32 V for 80 ns each, each level read over its last 40 ns | code, shift_mhz | 233 s |
-| power | whole circuit at the calibrated code, mean supply current over 20 ns | idd_ma | 80 s |
-| regulator | regulator with the oscillator as its load: loop gain by double injection with the tail in the dummy branch and in the pair, rejection, settling from en, settled level | phase_margin_deg, settle_ns, vreg_v, vreg_error_mv, psrr_1mhz_db, line_reg_db | 6 s |
-| tank | zt_osc with the core held off, small-signal | c_side_code0_ff, c_side_code15_ff, varactor_span_ff, tuning_units | 1 s |
-| buffer | one buffer from a 2.5 GHz sine through 500 Ohm at 1.08 and 1.32 V | cin_108_ff, cin_132_ff, cin_shift_ff, rin_kohm | 12 s |
-| prescaler | the divider from kit inverters at 1.5, 2.5 and 3.3 GHz | div_ok_1g5, div_ok_2g5, div_ok_3g3, stage1_delay_*_ps | 13 s |
-| osc (signoff/zt_osc.toml) | zt_osc alone with the spirals, vreg at 0.85 V behind 2 Ohm and its decoupling, code 0 then 15 | swing_vpk | 37 s |
+| bench | what it runs | prints | runs | time at tt | CPU in all |
+| --- | --- | --- | --- | --- | --- |
+| calibrate | whole circuit from en, search logic in Icarus through d_cosim, vctrl 0.6 V, 1.40 us | cal_error_pct, code, done_ns, freq_ghz | 8 | 671 s | 77.5 min |
+| bands | regulator, spirals, zt_osc and both buffers, code stepped 0 to 15 every 8 ns at vctrl 0.2 and 1.0 V | band_low_ghz, band_high_ghz, overlap_mhz | 16 | 82 s | 22.8 min |
+| swing | whole circuit from a settled regulator, code 0 then 15 from 80 ns, 200 ns | swing_vpk, vds_max_v, vg_max_v | 8 | 94 s | 12.2 min |
+| startup | whole circuit from a settled regulator, en_core at 5 ns with a 50 uV differential kick, 110 ns at each of codes 0 and 15 | startup_ns, buffer_ready_ns | 8 | 97 s | 13.2 min |
+| supply | whole circuit, a four-trial search at the corner's supply (the run stops after each trial to set the next code), then the held code at 1.08 V for 100 ns and 1.14 to 1.32 V in 70 ns steps, each level read over 70 cycles | code, shift_mhz | 8 | 218 s | 25.6 min |
+| power | whole circuit, the same search, then the mean supply current over 20 ns | code, idd_ma | 1 | 63 s | 1.0 min |
+| regulator | regulator with the oscillator as its load: loop gain by double injection with the tail in the dummy branch and in the pair, rejection, settling from en, settled level | phase_margin_deg, settle_ns, vreg_v, vreg_error_mv, psrr_1mhz_db, line_reg_db | 12 | 7 s | 1.5 min |
+| tank | zt_osc with the core held off, small-signal | c_side_code0_ff, c_side_code15_ff, varactor_span_ff, tuning_units | 4 | 1 s | 4 s |
+| buffer | one buffer from a 2.5 GHz sine through 500 Ohm at 1.08 and 1.32 V | cin_108_ff, cin_132_ff, cin_shift_ff, rin_kohm | 4 | 15 s | 0.9 min |
+| prescaler | the divider from kit inverters at 1.5, 2.5 and 3.3 GHz | div_ok_1g5, div_ok_2g5, div_ok_3g3, stage1_delay_*_ps | 13 | 14 s | 3.4 min |
+| model | model/bench.py: 11 block runs (regulator, tank AC, driven core, pushing on vreg and vdd, phase-sampled noise, the transistor run), then the model | spur_dbc, phase_noise_dbc_hz, agreement_pct and the model's parameters | 4 | 124 s of ngspice | 8.5 min |
+| logic | benches/logic/run.py: 37 search cases and the reset test in Icarus | search_failures, reset_unknown_outputs | 1 | about 2 s | about 2 s |
+| flow | flow/run.py: the stock flow to the final layout on two threads, the timing read back at each corner, one power report | route_violations, slack_slow_ns, slack_fast_ns, logic_current_ua | 1 | about 90 s (a hand run timed by /usr/bin/time) | about 1.5 min |
+| osc (signoff/zt_osc.toml) | zt_osc alone with the spirals, vreg at 0.85 V behind 2 Ohm and its decoupling, code 0 then 15 | swing_vpk | 8 | 53 s | 7.2 min |
 
-The calibration schedule is set by the search logic: en passes a two-stage synchroniser, en_reg rises one reference cycle later, en_core 32 cycles after that, and each of the four bits takes 4 cycles to settle, 32 to count and 3 to read, so done rises near 1.33 us after en.
+The faults rerun their rows in a patched copy of the project, and the checks of the drawn core run the kit's decks:
+
+| item | what it runs | time |
+| --- | --- | --- |
+| fault steering_gate_vdd | `make layout` (layout and extraction) and the model bench at four corners, two at a time | 58 s to build, 291 s of wall time for the model at four corners (about 10 CPU minutes) |
+| fault regulator_feedforward | the regulator bench at four corners | 19 s |
+| fault search_threshold | the logic bench | 2 s |
+| fault spiral_sign | pytest of the spiral model | 2 s |
+| fault layout_vreg_via (signoff/zt_osc.toml) | `make gds` and LVS | 14 s |
+| drc, lvs, pex of zt_osc | the kit's KLayout decks, Magic's capacitance for the pex comparison | 62 s (LVS 51 s) |
+
+The whole of .ci/run on a clean clone with an empty HOME, timed by /usr/bin/time, took 189 CPU minutes and 29 minutes 51 seconds on eight cores. That is within the 200 CPU minutes and 30 minutes that CI may use on this host, with little to spare: the calibration alone takes 77 CPU minutes, and the same run took about a third less on the host of 25 December. The whole-circuit decks were shortened where no figure reads the simulated time (the calibration ends 58 ns after done, and the supply and power benches find their code by a four-trial search in 100 ns instead of a 16-code sweep over 158 ns), and the model bench with its fault, the flow and the logic bench were added. The tt calibration run took 671 s, over the 10 CPU minutes allowed for one ngspice run (the other seven took 531 to 589 s). Every step of that run sits at the 10 ps ceiling, including the 226 ns before en_core, and the case is listed in signoff/pending.
+
+The calibration schedule is set by the search logic: en passes a two-stage synchroniser, en_reg rises one reference cycle later, en_core 32 cycles after that, and each of the four bits takes 4 cycles to settle, 32 to count and 3 to read, so done rises 1.342 us after en in every calibration run.
+
+## Model
+
+model/oscillator.py is a describing-function model of the oscillator, written with numpy, scipy and scikit-rf. model/bench.py is the command bench `model`: at each corner it writes its block decks around signoff's corner header and cell netlist (zt_osc as extracted), runs them one after another on one thread, and prints the model's figures. No parameter comes from the transistor run that the model is compared with, and no figure of an earlier run is typed in.
+
+| part | what the model does | block runs at the corner |
+| --- | --- | --- |
+| tank | differential admittance of the spirals, zt_osc with the tail in its dummy branch, and both buffers, at every code and at vctrl 0.2, 0.6 and 1.0 V; its zero-phase frequency holds the spirals' series loss | one AC deck over 2.0 to 3.2 GHz, with vreg from the regulator's operating point |
+| core | large-signal admittance of zt_osc with the core on, from the fundamental of the current under a driven differential sine, less the AC admittance at the same code and vctrl, so nothing is counted twice | driven transients at codes 0 and 15, 0.2 to 1.7 V differential peak, interpolated in code |
+| frequency and swing | the swing where the real part of the sum is zero, the frequency where the imaginary part is zero | |
+| search | the count of each trial, floor or ceil of f / 39.0625 MHz depending on phase, kept at 64 or more; both phases are followed, giving the held code and the code the other phase can give | |
+| spur | 20 log10(f_dev / 2 MHz), f_dev = (K_reg abs(H_reg) + K_dir) x 10 mV | K_reg from zt_osc with its spirals and vreg at +-10 mV on its own pin and the centre taps; H_reg from an AC run of the regulator loaded by zt_osc; K_dir from the spirals, zt_osc, buffers, prescaler and kit drivers with vreg held by a source and vdd 100 mV apart inside 1.08 to 1.32 V |
+| phase noise (estimate) | Leeson, with R_p and Q from the tank at the held code, the swing above, and a noise factor from the core's noise current | .op and .noise of zt_osc at 16 phases of the driven cycle, weighted by sin squared of the phase and averaged, less the cell's own noise in the tank's bias state |
+| agreement | the model's frequency at its held code against the transistors | the whole circuit (regulator, spirals, extracted zt_osc, buffers, prescaler, kit drivers) with that code forced, vctrl 0.6 V, read over 20 cycles from 40 ns after en_core |
+
+The phase noise is an estimate. ngspice has no periodic noise analysis and its devices make no noise in a transient, so the noise factor comes from .noise at frozen phases of the cycle. Flicker noise is not modelled, so the curve starts at 1 MHz. The poly resistors' thermal noise was checked on a one-resistor deck of rhigh and of rppd, which gave 4kTR. The K_dir runs start with the tail in the dummy branch and turn the core on at 0.1 ns, because the circuit with vreg held has no operating point with the core on at ss_cold, so the tail filter is still recovering when the frequency is read. Two ways of starting gave K_dir values 0.2 MHz/V apart.
+
+The bench also writes the model's frequency per code at vctrl 0.6 V. `make periods` runs it at the four corners and copies the tables to tests/cases/periods_<corner>.txt, where the logic bench reads them. Each table names the command and the date of the run that made it.
+
+## Search logic
+
+rtl/zt_search.sv holds the sequence, rtl/zt_count.sv the ck_div8 counter with its window and clear synchronisers, and rtl/zt_sync.sv the two-stage synchroniser. Three benches and a flow judge it.
+
+| bench | what it runs |
+| --- | --- |
+| calibrate | the RTL in Icarus through ngspice's d_cosim, around the whole circuit on transistors |
+| logic (benches/logic/run.py) | a self-checking search bench in Icarus: a behavioural oscillator whose period per code comes from a corner table, a behavioural divide-by-8 and ref_clk with a seeded phase. The checker (benches/logic/search_rule.sv) derives from the table alone the codes that the rule allows when each trial's count may be one edge either side of its ideal value, and a case passes only on one of those codes, with done asserted and the code still afterwards. Then a reset test holds rst_n low with ref_clk running and ck_div8 still, releases it, runs one calibration, and counts every sample of band, en_reg, en_core and done that is unknown |
+| flow (flow/run.py) | the kit's stock OpenROAD flow (platform ihp-sg13g2) with CORNERS = slow fast, then the timing read back with one Liberty loaded at a time and a 5% derate, and one power report with the typical Liberty at ref_clk and a 312.5 MHz ck_div8 |
+
+The search bench's 37 cases are each corner's table at four reference phases, tables scaled so that every code runs above or below 2.5 GHz, a code exactly on 2.5 GHz and half a count either side of the threshold, an oscillator that starts 30 or 80 ns late, a reset and an en toggle in a count window and in a read, and an oscillator that never starts. The last ends on code 0 with done asserted, which the bench records as today's behaviour. Two slips tried on scratch copies of the RTL while the bench was built are not caught, a settle of one cycle and a count read one cycle early, because the behavioural oscillator changes its frequency at once. The reset test is also run with rst_n low from time zero but without a falling edge; there the outputs are unknown for the 4 samples before the first ref_clk edge. That run is printed and not counted.
+
+After synthesis only bit 6 of the count bus reaches count_read, because the rule compares the count with 64, so the flow checks five crossing paths: the window gate, the clear, that count bit, and rst_n into both stages of the ck_div8 reset synchroniser. Both corners read the flow's one parasitic extraction (6_final.spef).
 
 ## Simulation notes
 
@@ -133,4 +191,4 @@ Magic cannot extract the SVaricap, so zt_osc signs off on its own netlist. `make
 
 The specification asks for an own script that measures the latch-up rule LU.b and the wide-metal spacing rules. No such script is written, because the project writes no check that signoff makes, and signoff's drc runs the kit's main KLayout deck, which holds both. The drc log of zt_osc shows the rules LU.b, M1.e, M1.f, M2.e, M2.f, M3.e, M3.f, M4.e, M4.f, M5.e, M5.f, TM1.b, TM2.b and TM2.bR executed, with no violation.
 
-The Python model and its bench, the logic's self-checking bench, reset test and flow, the tank fault that moves a model figure, the logic fault and the datasheet are not built yet, and stand in signoff/pending. The divide-by-2 quadrature stage is later work.
+An amplitude loop, which would widen the amplitude window and mend the drain-source stress under mismatch at ff_cold, is not built. Neither are a calibration status output, forced-code and re-calibration modes, the layout of the regulator, buffers, prescaler and logic, and the divide-by-2 quadrature stage, which is later work.
