@@ -57,7 +57,8 @@ save xtop.outp xtop.outn vsupply#branch
 * and the run stops after each trial so that the next code can be set
 let code = 0
 let trial = 3
-let bit3 = 0
+* levels that the band sources hold, bit 3 from its step at 30 ns
+let bit3 = 1.2
 let bit2 = 0
 let bit1 = 0
 let bit0 = 0
@@ -87,9 +88,6 @@ while trial ge 0
   let bit1 = 1.2 * (floor(next / 2) - 2 * floor(next / 4))
   let bit2 = 1.2 * (floor(next / 4) - 2 * floor(next / 8))
   let bit3 = 1.2 * floor(next / 8)
-  if trial eq 3
-    let old3 = 1.2
-  end
   let t_edge = t_stop + 0.1n
   alter @vband0[pulse] = [ $&old0 $&bit0 $&t_edge 50p 50p 1u 2u ]
   alter @vband1[pulse] = [ $&old1 $&bit1 $&t_edge 50p 50p 1u 2u ]

@@ -455,19 +455,10 @@ class Bench:
             "rsupply vdd_pin vdd 0.5",
             f"vreference vref_pin 0 {REFERENCE_VOLTAGE:g}",
             "rreference vref_pin vref 10k",
-            f"vcontrol vctrl_pin 0 {MID_CONTROL:g}",
-            "rcontrol vctrl_pin vctrl 1k",
             "",
             "* regulator on from the operating point, so it starts settled; tail into the pair at 5 ns",
-            f"ven_reg en_reg_pin 0 {vdd:g}",
-            "ren_reg en_reg_pin en_reg 1k",
-            f"ven_core en_core_pin 0 pwl(0 0 {CORE_ON:g} 0 {CORE_ON + 0.1e-9:g} {vdd:g})",
-            "ren_core en_core_pin en_core 1k",
         ]
-        for bit in range(osc.BITS):
-            level = vdd if code >> bit & 1 else 0
-            lines += [f"vband{bit} band{bit}_pin 0 {level:g}",
-                      f"rband{bit} band{bit}_pin band{bit} 1k"]
+        lines += self.controls(code, core_on=True, enable="en_reg", core_step=CORE_ON)
         lines += [
             "",
             "xtop vdd vref vctrl en_reg en_core band0 band1 band2 band3 ck_p ck_n ck_div8 0 zambra_tank",
