@@ -151,7 +151,7 @@ A target outside the bank's range ends on code 0 or 15 with done asserted. If th
 Electrical characteristics
 --------------------------
 
-Minimum and maximum are taken over the corners tt (1.20 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C), with resistors and capacitors at their matching extremes, and over the spirals at their stated Q and at 70% of it where the row asks. Typical is tt with full Q. Every figure comes from the clean-clone CI run of 26 December 2026 (``signoff run signoff/zambra_tank.toml``). The source column says what was simulated: "extracted core" means zt_osc as drawn and extracted, with the regulator, buffers, prescaler and kit drivers as transistors on their schematics and the spirals from their Greenhouse model; "model" means model/oscillator.py on block runs of the same netlists at the same corner.
+Minimum and maximum are taken over the corners tt (1.20 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C), with resistors and capacitors at their matching extremes, and over the spirals at their stated Q and at 70% of it where the row asks. Typical is tt with full Q. Every figure comes from the clean-clone CI run of 26 December 2026 at commit 91cd6f7 (``signoff run signoff/zambra_tank.toml``). The source column says what was simulated: "extracted core" means zt_osc as drawn and extracted, with the regulator, buffers, prescaler and kit drivers as transistors on their schematics and the spirals from their Greenhouse model; "model" means model/oscillator.py on block runs of the same netlists at the same corner.
 
 .. list-table::
    :header-rows: 1

@@ -175,7 +175,7 @@ Cases R1 to R10 are the findings of the design review of the plan, worked out on
    * - M5
      - The CPU budget left out the faults and the flow, which take a CI run of about 148 CPU minutes to about 180.
      - moderate
-     - The supply and power benches find their code by a four-trial search in the same run (stopping the transient after each trial) instead of a 16-code sweep, the calibration ends 58 ns after done, and the swing, start-up and supply levels read shorter windows. The README's CPU table lists every bench, fault and the flow. The clean-clone CI run of 26 December took 189 CPU minutes and 29 minutes 51 seconds, on a host about a third slower than the one of 25 December, and its tt calibration run took 671 s, over the 10 minutes allowed for one run, which stands in signoff/pending.
+     - The supply and power benches find their code by a four-trial search in the same run (stopping the transient after each trial) instead of a 16-code sweep, the calibration ends 58 ns after done, and the swing, start-up and supply levels read shorter windows. The README's CPU table lists every bench, fault and the flow. The clean-clone CI runs of 26 December took 189 CPU minutes and 29 minutes 51 seconds, and 205 CPU minutes and 32 minutes 20 seconds with the same figures, on a host about a third slower than the one of 25 December. The tt calibration run took 671 and 744 s, over the 10 minutes allowed for one run. Both the budget and that run stand in signoff/pending.
      - README CPU table, from the clean-clone CI run; signoff/pending
 
 Series resistance of the tank paths

@@ -81,3 +81,12 @@ Drain-source stress under mismatch at ff_cold
 
 Supply spur at the slow corners
    The first run of the model bench (extracted core) read a spur of -25.1 dBc at ss_cold and -26.03 dBc at ss_hot against -26 dBc. The pushing on vreg is -225 to -347 MHz/V, far above the 10 MHz/V of the plan, because the tail's reference current is set by a resistor from vreg, so the swing follows vreg at 2.1 to 2.9 V/V and the core's capacitance moves with the swing. The direct pushing from vdd is below 1 MHz/V, so the spur is set by the regulator's rejection at 1 MHz, which was 27.7 dB at ss_hot and 30.7 dB at ss_cold. The regulator's amplifier tail now holds seven copies of its reference device instead of four (32 uA typical instead of 18 uA), which raised the rejection at 1 MHz by 3 dB at every corner (30.8 dB at ss_hot, 33.9 dB at ss_cold) and lowered the worst phase margin from 63.7 to 56.5 deg at ff_cold. The nominal drain-source stress at ff_cold with full Q rose from 1.483 to 1.491 V. The larger current also raised vreg by 2 to 3 mV through the amplifier's offset, and the upper divider resistor was shortened from 20.15 to 19.95 um to bring vreg back within 1.1 mV of its earlier level at every corner. The model bench then read -28.9 dBc at ss_hot and -28.0 dBc at ss_cold (``signoff sim signoff/zambra_tank.toml model --corner ss_hot,ss_cold``). A tail reference that does not follow vreg would remove the cause, and is not built.
+
+Supply bench held the wrong code at the slow corners
+   The first four-trial search in the supply and power benches read each trial 3 ns after its code step, and the first at 28 ns after en_core. In the clean-clone CI run of 26 December it held code 3 at ss_hot and code 8 at ss_cold, where the calibration held 6 and 7, because a bit turning off leaves its plates to recover through their 50 kOhm resistors and the amplitude and varactor bias are still settling early on (trial code 4 read 2.476 GHz at ss_hot, against about 2.59 GHz settled). The supply row still passed, at a code that the search would not hold. The first trial is now read 20 ns after its step and each later one 10 ns after, and `signoff sim` of the supply bench at ss_hot and ss_cold then held code 6 at both (extracted core).
+
+Planted steering slip refused as an extraction
+   The steering-gate fault was first drawn in the layout alone. signoff then refused the extracted netlist as not an extraction of zt_osc, because its en_core port also drove the steering gate, so the spur row gave no value instead of failing. The patch now makes the same slip in ip/zt_osc.spice and in layout/core.py, as a designer's slip in both views would be, and the spur row fails (-15.6 dBc at ss_cold).
+
+Model bench stopped on a recovered singular matrix
+   With the steering fault in place, the transistor run of the model bench at ss_cold printed a singular-matrix warning at the operating point, which dynamic gmin stepping then got past, and the bench counted the warning as a failed run, so the spur row had no value at that corner. The bench now counts a singular matrix only when no completed gmin or source stepping follows it (tests/test_oscillator.py holds both cases), and every line with an error still fails the run.

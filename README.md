@@ -22,7 +22,7 @@ zambra-tank is a self-calibrating 2.5 GHz LC oscillator for the clock unit of an
 
 ## Results
 
-Figures from the clean-clone CI run of 26 December 2026 (`signoff run signoff/zambra_tank.toml`), worst over tt, ss_hot, ss_cold and ff_cold and, where the row asks, over full and 70% spiral Q. The column "view" says what was simulated. "Extracted core" means zt_osc as drawn and extracted (layout/zt_osc.py, then layout/extract.py), with the regulator, buffers, prescaler and kit drivers as transistors on their schematics and the spirals from the Greenhouse model; signoff's own table calls these rows "met on the schematic" because those other blocks are schematics. "Model" means model/oscillator.py on block runs of the same netlists at the same corner. The run ends SIGNOFF PASS.
+Figures from the clean-clone CI run of 26 December 2026 at commit 91cd6f7 (`signoff run signoff/zambra_tank.toml`), worst over tt, ss_hot, ss_cold and ff_cold and, where the row asks, over full and 70% spiral Q. The column "view" says what was simulated. "Extracted core" means zt_osc as drawn and extracted (layout/zt_osc.py, then layout/extract.py), with the regulator, buffers, prescaler and kit drivers as transistors on their schematics and the spirals from the Greenhouse model; signoff's own table calls these rows "met on the schematic" because those other blocks are schematics. "Model" means model/oscillator.py on block runs of the same netlists at the same corner. The run ends SIGNOFF PASS.
 
 | row | limit | worst figure | where | view | state |
 | --- | --- | --- | --- | --- | --- |
@@ -109,7 +109,7 @@ The kit must be installed under `$PDK_ROOT` (ihp-sg13g2), with ngspice 45, Icaru
 
 ## Benches
 
-Every deck bench is a plain ngspice deck in benches/, run by signoff at each corner it names (tt at 1.20 V and 27 C, ss_hot at 1.08 V and 85 C, ss_cold at 1.08 V and -40 C, ff_cold at 1.32 V and -40 C) and, where a row asks, with the spirals' losses raised to 70% Q. The model, logic and flow benches are command benches. The times below come from the clean-clone CI run of 26 December 2026, in which eight single-threaded runs shared eight cores: a deck's time is ngspice's elapsed time from its log, which is close to its CPU time there. The same tt calibration deck took 493 s in an earlier run of the same kind on 25 December, so this host ran about a third slower.
+Every deck bench is a plain ngspice deck in benches/, run by signoff at each corner it names (tt at 1.20 V and 27 C, ss_hot at 1.08 V and 85 C, ss_cold at 1.08 V and -40 C, ff_cold at 1.32 V and -40 C) and, where a row asks, with the spirals' losses raised to 70% Q. The model, logic and flow benches are command benches. The times below come from the clean-clone CI run of 26 December 2026 at commit 91cd6f7, in which eight single-threaded runs shared eight cores: a deck's time is ngspice's elapsed time from its log, which is close to its CPU time there. The same tt calibration deck took 493 s in an earlier run of the same kind on 25 December, so this host ran about a third slower.
 
 | bench | what it runs | prints | runs | time at tt | CPU in all |
 | --- | --- | --- | --- | --- | --- |
@@ -139,7 +139,7 @@ The faults rerun their rows in a patched copy of the project, and the checks of 
 | fault layout_vreg_via (signoff/zt_osc.toml) | `make gds` and LVS | 14 s |
 | drc, lvs, pex of zt_osc | the kit's KLayout decks, Magic's capacitance for the pex comparison | 62 s (LVS 51 s) |
 
-The whole of .ci/run on a clean clone with an empty HOME, timed by /usr/bin/time, took 189 CPU minutes and 29 minutes 51 seconds on eight cores. That is within the 200 CPU minutes and 30 minutes that CI may use on this host, with little to spare: the calibration alone takes 77 CPU minutes, and the same run took about a third less on the host of 25 December. The whole-circuit decks were shortened where no figure reads the simulated time (the calibration ends 58 ns after done, and the supply and power benches find their code by a four-trial search in 100 ns instead of a 16-code sweep over 158 ns), and the model bench with its fault, the flow and the logic bench were added. The tt calibration run took 671 s, over the 10 CPU minutes allowed for one ngspice run (the other seven took 531 to 589 s). Every step of that run sits at the 10 ps ceiling, including the 226 ns before en_core, and the case is listed in signoff/pending.
+The whole of .ci/run on a clean clone with an empty HOME, timed by /usr/bin/time, took 189 CPU minutes and 29 minutes 51 seconds on eight cores at commit 91cd6f7. A later run at commit 16661a0, whose benches give the same figures, took 205 CPU minutes and 32 minutes 20 seconds on the same host (its tt calibration run 744 s), so the 200 CPU minutes and 30 minutes that CI may use are met in one run and missed in the other, and the budget stands in signoff/pending. In both runs the calibration alone takes about 80 CPU minutes, and the same deck took about a third less on the host of 25 December. The whole-circuit decks were shortened where no figure reads the simulated time (the calibration ends 58 ns after done, and the supply and power benches find their code by a four-trial search in 100 ns instead of a 16-code sweep over 158 ns), and the model bench with its fault, the flow and the logic bench were added. The tt calibration run took 671 s and 744 s in the two runs, over the 10 CPU minutes allowed for one ngspice run (the other seven took 531 to 589 s in the first). Every step of that run sits at the 10 ps ceiling, including the 226 ns before en_core, and the case is listed in signoff/pending.
 
 The calibration schedule is set by the search logic: en passes a two-stage synchroniser, en_reg rises one reference cycle later, en_core 32 cycles after that, and each of the four bits takes 4 cycles to settle, 32 to count and 3 to read, so done rises 1.342 us after en in every calibration run.
 
@@ -157,7 +157,7 @@ model/oscillator.py is a describing-function model of the oscillator, written wi
 | phase noise (estimate) | Leeson, with R_p and Q from the tank at the held code, the swing above, and a noise factor from the core's noise current | .op and .noise of zt_osc at 16 phases of the driven cycle, weighted by sin squared of the phase and averaged, less the cell's own noise in the tank's bias state |
 | agreement | the model's frequency at its held code against the transistors | the whole circuit (regulator, spirals, extracted zt_osc, buffers, prescaler, kit drivers) with that code forced, vctrl 0.6 V, read over 20 cycles from 40 ns after en_core |
 
-The phase noise is an estimate. ngspice has no periodic noise analysis and its devices make no noise in a transient, so the noise factor comes from .noise at frozen phases of the cycle. Flicker noise is not modelled, so the curve starts at 1 MHz. The poly resistors' thermal noise was checked on a one-resistor deck of rhigh and of rppd, which gave 4kTR. The K_dir runs start with the tail in the dummy branch and turn the core on at 0.1 ns, because the circuit with vreg held has no operating point with the core on at ss_cold, so the tail filter is still recovering when the frequency is read. Two ways of starting gave K_dir values 0.2 MHz/V apart.
+The phase noise is an estimate. ngspice has no periodic noise analysis and its devices make no noise in a transient, so the noise factor comes from .noise at frozen phases of the cycle. Flicker noise is not modelled, so the curve starts at 1 MHz. The poly resistors' thermal noise was checked on a one-resistor deck of rhigh and of rppd, which gave 4kTR. The K_dir runs start with the tail in the dummy branch and turn the core on at 0.1 ns, because the circuit with vreg held has no operating point with the core on at ss_cold, so the tail filter is still recovering when the frequency is read. In hand runs of the bench while it was built, two ways of starting gave K_dir values 0.2 MHz/V apart, and repeated runs at the same settings agreed within 1 kHz.
 
 The bench also writes the model's frequency per code at vctrl 0.6 V. `make periods` runs it at the four corners and copies the tables to tests/cases/periods_<corner>.txt, where the logic bench reads them. Each table names the command and the date of the run that made it.
 
