@@ -138,22 +138,39 @@ def frequency_against_supply(spec, target):
     save(figure, target)
 
 
+TERMS = (("phase_noise_dbc_hz", "total", "-"), ("leeson_dbc_hz", "Leeson", ":"),
+         ("vreg_dbc_hz", "vreg noise", "--"), ("tail_dbc_hz", "tail noise", "-."))
+
+
+def read_phase_noise(path):
+    """Offsets and each term's level from the model bench's phase_noise.csv."""
+    with open(path) as handle:
+        rows = list(csv.DictReader(handle))
+    if not rows:
+        raise FigureError(f"{path} is empty")
+    missing = [name for name, _, _ in TERMS if name not in rows[0]]
+    if missing:
+        raise FigureError(f"{path} has no column " + ", ".join(missing))
+    offsets = [float(row["offset_hz"]) for row in rows]
+    return offsets, {name: [float(row[name]) for row in rows] for name, _, _ in TERMS}
+
+
 def phase_noise(spec, target):
-    figure, axes = plt.subplots(figsize=SIZE)
+    figure, axes = plt.subplots(1, 2, figsize=(2 * SIZE[0], SIZE[1]), sharey=True)
     for corner in CORNERS:
         folder = bench_runs(spec, "model", corner)[None]
-        with open(folder / "phase_noise.csv") as handle:
-            rows = [row for row in csv.reader(handle) if row and not row[0].startswith("#")]
-        offsets = [float(row[0]) for row in rows[1:]]
-        levels = [float(row[1]) for row in rows[1:]]
-        if not offsets:
-            raise FigureError(f"{folder / 'phase_noise.csv'} is empty")
-        axes.semilogx(offsets, levels, color=COLOURS[corner], label=corner)
-    axes.axhline(-112, color="grey", lw=0.8, ls="--")
-    axes.set_xlabel("offset (Hz)")
-    axes.set_ylabel("L (dBc/Hz)")
-    axes.set_title("estimate from .noise (Leeson), model", fontsize=9)
-    axes.legend(fontsize=8)
+        offsets, levels = read_phase_noise(folder / "phase_noise.csv")
+        axes[0].semilogx(offsets, levels["phase_noise_dbc_hz"], color=COLOURS[corner], label=corner)
+        if corner == "tt":
+            for name, label, style in TERMS:
+                axes[1].semilogx(offsets, levels[name], style, color="black", label=label)
+    for panel in axes:
+        panel.axhline(-112, color="grey", lw=0.8, ls="--")
+        panel.set_xlabel("offset (Hz)")
+        panel.legend(fontsize=8)
+    axes[0].set_ylabel("L (dBc/Hz)")
+    axes[0].set_title("every term, model estimate", fontsize=9)
+    axes[1].set_title("terms at tt, model estimate", fontsize=9)
     save(figure, target)
 
 

@@ -53,10 +53,26 @@ REGULATOR_STEP = 10e-3
 # recovers over some tens of ns, which the vreg runs avoid by starting with the core on.
 PUSH_CORE_ON = 0.1e-9
 
-# 100 mV inside the supply range moves a 46 MHz/V slip by 4.6 MHz; the clean direct
-# share reads 0.03 to 1 MHz/V and repeats to about 0.2 MHz/V between start-ups
-SUPPLY_SPAN = 0.1
+# The held run still settles after the fit starts (the tail filter from its late start,
+# the varactor's gate bias), which reads about 3.5 kHz with no ripple at all. A 10 mV
+# ripple would put that floor near 0.35 MHz/V, so vdd carries 50 mV, centred inside
+# the supply range.
 SUPPLY_RANGE = (1.08, 1.32)
+SUPPLY_RIPPLE = 50e-3
+
+# 1 MHz runs: the swing settles before the ripple starts at RIPPLE_START, and the fit
+# waits two time constants of the varactor's gate bias (30 kOhm on 3 pF) after it
+RIPPLE_STEP = 10e-12
+RIPPLE_START = 150e-9
+FIT_START = 350e-9
+RIPPLE_STOP = 1.36e-6
+TAIL_RIPPLE = 40e-6  # about 3% of the tail
+COMMON_SOURCE = "source"
+
+# The tail's current rides in the vreg run at 2 MHz, fitted jointly with the 1 MHz ripple.
+# At the four corners this read K_reg within 0.6% and K_I within 1% of separate 1 MHz runs,
+# and saves one 1 MHz run a corner.
+TAIL_OFFSET = 2e6
 
 # whole circuit, as the swing bench starts it
 CORE_ON = 5e-9
@@ -65,6 +81,7 @@ TRANSISTOR_START = 45e-9
 TRANSISTOR_CYCLES = 20
 
 OFFSETS = np.logspace(6, 8, 21)
+NOISE_SWEEP = "dec 10 1e6 1e8"
 
 ERROR_PATTERNS = re.compile(
     r"\berror\b|aborted|timestep too small|not available|no such vector|singular matrix"
@@ -186,7 +203,7 @@ class Bench:
 
     # regulator level and rejection
 
-    def regulator(self, code):
+    def regulator(self, code, noise=False):
         vdd = self.corner.vdd
         lines = self.preamble("zambra-tank model: regulator with the running core as its load")
         lines += [
@@ -213,10 +230,18 @@ class Bench:
             "let rejection_real = real(v(vreg))",
             "let rejection_imag = imag(v(vreg))",
             "print rejection_real rejection_imag",
-        ])
+        ] + ([
+            f"noise v(vreg) vsupply {NOISE_SWEEP}",
+            "rusage",
+            "setplot noise1",
+            "wrdata vreg_noise.txt onoise_spectrum",
+        ] if noise else []))
         log = self.run(f"regulator_code{code}", lines)
         values = printed(log, ["vreg_level", "rejection_real", "rejection_imag"])
-        return values["vreg_level"], complex(values["rejection_real"], values["rejection_imag"])
+        rejection = complex(values["rejection_real"], values["rejection_imag"])
+        if noise:
+            return values["vreg_level"], rejection, read_noise(self.path("vreg_noise.txt"))
+        return values["vreg_level"], rejection
 
     # tank
 
@@ -329,20 +354,27 @@ class Bench:
             admittance.append(i1 / v1)
         return np.array(admittance)
 
+    def held_tank(self, vreg, code, core_on, output, gain_p, gain_n, note):
+        """zt_osc with both tank nodes held at vreg, their currents summed into v(output)."""
+        lines = ["", f"vregulator vreg 0 {vreg:.6g}"]
+        lines += self.controls(code, core_on=core_on)
+        return lines + [
+            "",
+            note,
+            f"vhold_p outp 0 dc {vreg:.6g} ac 1",
+            f"vhold_n outn 0 dc {vreg:.6g}",
+            f"hsense_p {output}_mid 0 vhold_p {gain_p:g}",
+            f"hsense_n {output} {output}_mid vhold_n {gain_n:g}",
+            "xosc vreg outp outn band0 band1 band2 band3 vctrl en en_core 0 zt_osc",
+        ]
+
     # noise at phases of the driven cycle
 
     def noise(self, vreg, code, frequency, amplitude):
         lines = self.preamble(f"zambra-tank model: core noise at phases of the cycle, code {code}")
-        lines += ["", f"vregulator vreg 0 {vreg:.6g}"]
-        lines += self.controls(code, core_on=False)
+        lines += self.held_tank(vreg, code, False, "sense", 0.5, -0.5,
+                                "* tank nodes held, the short-circuit differential current read through two ccvs")
         lines += [
-            "",
-            "* tank nodes held, the short-circuit differential current read through two ccvs",
-            f"vhold_p outp 0 dc {vreg:.6g} ac 1",
-            f"vhold_n outn 0 dc {vreg:.6g} ac 0",
-            "hsense_p sense_mid 0 vhold_p 0.5",
-            "hsense_n sense sense_mid vhold_n -0.5",
-            "xosc vreg outp outn band0 band1 band2 band3 vctrl en en_core 0 zt_osc",
             "",
             "* thermal noise check of the kit's poly resistors",
             "icheck_high 0 check_high dc 1n ac 1",
@@ -409,12 +441,52 @@ class Bench:
         ]
         return self.push_run(f"push_vreg_{'high' if level > vreg else 'low'}", lines, "")
 
-    def push_supply(self, vreg, code, supply):
-        lines = self.preamble(f"zambra-tank model: every path from vdd at {supply:.3f} V, vreg held",
+    def differential_run(self, name, lines, prefix, step, stop):
+        """A transient of the tank's differential voltage, which must reach its stop time."""
+        lines += self.control_block([
+            f"save {prefix}outp {prefix}outn",
+            f"tran {step:g} {stop:g} 0 {step:g}",
+            "rusage",
+            f"let vdiff = v({prefix}outp) - v({prefix}outn)",
+            f"wrdata {name}.txt vdiff",
+        ], varactor=f"{prefix}xosc.xvaractor")
+        self.run(name, lines)
+        time, (voltage,) = osc.read_transient(self.path(f"{name}.txt"), 1, stop)
+        return time, voltage
+
+    def push_run(self, name, lines, prefix):
+        time, voltage = self.differential_run(name, lines, prefix, PUSH_STEP, PUSH_STOP)
+        swing = float(np.max(voltage[time >= PUSH_START]))
+        return osc.cycle_frequency(time, voltage, PUSH_START, PUSH_CYCLES), swing
+
+    # responses at the ripple's frequency
+
+    def ripple_core(self, vreg, code):
+        # a node missing from the cell would float, and the current would read no response
+        if not has_node(self.corner.netlist, "zt_osc", COMMON_SOURCE):
+            raise ModelError(f"{self.corner.netlist}: zt_osc has no node {COMMON_SOURCE}")
+        lines = self.preamble("zambra-tank model: core and spirals, ripple on vreg and current at the "
+                              "common source", transient=True)
+        lines += ["", f"vregulator vreg 0 sin({vreg:.6g} {REGULATOR_STEP:g} "
+                      f"{osc.RIPPLE_OFFSET:g} {RIPPLE_START:g})"]
+        lines += self.controls(code, core_on=True)
+        lines += self.held_core()
+        lines += [
+            "* a positive current is drawn from the common source, so the pair carries more",
+            f"itail xosc.{COMMON_SOURCE} 0 sin(0 {TAIL_RIPPLE:g} {TAIL_OFFSET:g} {RIPPLE_START:g})",
+            "",
+        ]
+        vreg_part, tail_part = self.ripple_run("ripple_core", lines, "",
+                                               [osc.RIPPLE_OFFSET, TAIL_OFFSET])
+        return vreg_part / REGULATOR_STEP, tail_part / TAIL_RIPPLE
+
+    def ripple_supply(self, vreg, code):
+        centre, amplitude = supply_ripple(self.corner.vdd)
+        lines = self.preamble("zambra-tank model: every path from vdd, 1 MHz ripple, vreg held",
                               transient=True, stdcell=True)
         lines += [held_top_level(), ""]
         lines += [
-            f"vsupply vdd_pin 0 {supply:g}",
+            f"vsupply vdd_pin 0 sin({centre:g} {amplitude:g} {osc.RIPPLE_OFFSET:g} {RIPPLE_START:g})",
             "rsupply vdd_pin vdd 0.5",
             f"vregulator vreg 0 {vreg:.6g}",
             f"vreference vref 0 {REFERENCE_VOLTAGE:g}",
@@ -428,20 +500,43 @@ class Bench:
             f"ikick xtop.outp xtop.outn {KICK}",
             "",
         ]
-        return self.push_run(f"push_vdd_{supply * 1000:.0f}mv", lines, "xtop.")
+        return self.ripple_run("ripple_vdd", lines, "xtop.", [osc.RIPPLE_OFFSET])[0] / amplitude
 
-    def push_run(self, name, lines, prefix):
+    @staticmethod
+    def held_core():
+        return [
+            "xspiral_p vreg outp 0 zt_spiral",
+            "xspiral_n vreg outn 0 zt_spiral",
+            "xosc vreg outp outn band0 band1 band2 band3 vctrl en en_core 0 zt_osc",
+            "",
+            "* core on from the operating point, then a kick near the settled swing",
+            f"ikick outp outn {KICK}",
+            "",
+        ]
+
+    def ripple_run(self, name, lines, prefix, offsets):
+        time, voltage = self.differential_run(name, lines, prefix, RIPPLE_STEP, RIPPLE_STOP)
+        return osc.modulations(time, voltage, offsets, RIPPLE_START, FIT_START)
+
+    # baseband noise
+
+    def tail_noise(self, vreg, code):
+        lines = self.preamble(f"zambra-tank model: tail current noise, code {code}")
+        lines += self.held_tank(vreg, code, True, "sum", 1, 1,
+                                "* tank nodes held at vreg, their summed current read through two ccvs")
+        lines.append("")
         lines += self.control_block([
-            f"save {prefix}outp {prefix}outn",
-            f"tran {PUSH_STEP:g} {PUSH_STOP:g} 0 {PUSH_STEP:g}",
+            "op",
+            "let tail_current = -(i(vhold_p) + i(vhold_n))",
+            "print tail_current",
+            f"noise v(sum) vhold_p {NOISE_SWEEP}",
             "rusage",
-            f"let vdiff = v({prefix}outp) - v({prefix}outn)",
-            f"wrdata {name}.txt vdiff",
-        ], varactor=f"{prefix}xosc.xvaractor")
-        self.run(name, lines)
-        time, (voltage,) = osc.read_transient(self.path(f"{name}.txt"), 1, PUSH_STOP)
-        swing = float(np.max(voltage[time >= PUSH_START]))
-        return osc.cycle_frequency(time, voltage, PUSH_START, PUSH_CYCLES), swing
+            "setplot noise1",
+            "wrdata tail_noise.txt onoise_spectrum",
+        ])
+        log = self.run("tail_noise", lines)
+        current = printed(log, ["tail_current"])["tail_current"]
+        return current, read_noise(self.path("tail_noise.txt"))
 
     # whole circuit
 
@@ -503,17 +598,66 @@ def printed(log, names):
     return values
 
 
+def has_node(netlist, cell, node):
+    """Whether a node name appears on a device line inside a subcircuit of the netlist."""
+    inside = False
+    for line in Path(netlist).read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            inside = len(words) > 1 and words[1] == cell
+        elif keyword == ".ends":
+            inside = False
+        elif inside and not keyword.startswith(("*", ".", "+")) and node in words[1:]:
+            return True
+    return False
+
+
+def phase_degrees(response):
+    return math.degrees(np.angle(response))
+
+
+def read_noise(path):
+    """A .noise spectrum in units per sqrt(Hz), which must lie on OFFSETS."""
+    frequency, (density,) = osc.read_wrdata(path, 1, rows=len(OFFSETS))
+    if not np.allclose(frequency, OFFSETS, rtol=1e-6):
+        raise ModelError(f"{path}: noise frequencies are not the bench's offsets")
+    if np.any(density <= 0):
+        raise ModelError(f"{path}: noise density is not positive")
+    return density
+
+
+def supply_ripple(vdd):
+    """Centre and peak of the vdd ripple, kept inside the supply range."""
+    centre = min(max(vdd, SUPPLY_RANGE[0] + SUPPLY_RIPPLE), SUPPLY_RANGE[1] - SUPPLY_RIPPLE)
+    return centre, SUPPLY_RIPPLE
+
+
 def held_top_level():
-    """The top level with its regulator taken out and vreg brought to a port."""
+    """The top level with its regulator taken out and vreg brought to a port.
+
+    The prescaler, its reset inverter and the ck_div8 wire go too. They reach the tank only
+    through the buffer's load, and without them the vdd ripple run read K_dir within 2.2% of
+    the whole top level at every corner, for two thirds of the CPU.
+    """
     text = TOP_LEVEL.read_text()
     header = re.compile(r"^\.subckt zambra_tank ", re.MULTILINE)
-    regulator = re.compile(r"^x\S*\s.*\bzt_regulator\s*$", re.MULTILINE)
     ending = re.compile(r"^\.ends zambra_tank\s*$", re.MULTILINE)
-    for pattern in (header, regulator, ending):
+    removed = {
+        "regulator replaced by the bench's vreg source": r"^x\S*\s.*\bzt_regulator\s*$",
+        "prescaler left out": r"^x\S*\s.*\bzt_prescaler\s*$",
+        "prescaler reset left out": r"^x\S*\s+prescaler_rst\s.*$",
+        "ck_div8 wire left out": r"^x\S*\s+ck_div8\s.*\bcparasitic\b.*$",
+    }
+    patterns = [header, ending] + [re.compile(pattern, re.MULTILINE) for pattern in removed.values()]
+    for pattern in patterns:
         if len(pattern.findall(text)) != 1:
             raise ModelError(f"{TOP_LEVEL}: expected one line matching {pattern.pattern}")
     text = header.sub(".subckt zambra_tank_held vreg ", text)
-    text = regulator.sub("* regulator replaced by the bench's vreg source", text)
+    for note, pattern in zip(removed, patterns[2:]):
+        text = pattern.sub(f"* {note}", text)
     return ending.sub(".ends zambra_tank_held", text)
 
 
@@ -558,19 +702,17 @@ def main():
     tuning = [osc.oscillation(tanks[(code, control)], core, code).frequency
               for control in (CONTROLS[0], CONTROLS[-1])]
 
-    # supply spur
-    _, rejection = bench.regulator(code)
+    # supply spur, from the responses at the ripple's frequency
+    _, rejection, vreg_noise = bench.regulator(code, noise=True)
     f_low, swing_low = bench.push_regulator(vreg, code, vreg - REGULATOR_STEP)
     f_high, swing_high = bench.push_regulator(vreg, code, vreg + REGULATOR_STEP)
-    k_reg = (f_high - f_low) / (2 * REGULATOR_STEP)
+    k_reg_static = (f_high - f_low) / (2 * REGULATOR_STEP)
     swing_per_vreg = (swing_high - swing_low) / (2 * REGULATOR_STEP)
-    supply_low = min(max(corner.vdd - SUPPLY_SPAN / 2, SUPPLY_RANGE[0]), SUPPLY_RANGE[1] - SUPPLY_SPAN)
-    f_low, _ = bench.push_supply(vreg, code, supply_low)
-    f_high, _ = bench.push_supply(vreg, code, supply_low + SUPPLY_SPAN)
-    k_dir = (f_high - f_low) / SUPPLY_SPAN
-    spur = osc.spur_dbc(k_reg, abs(rejection), k_dir)
+    k_reg, k_tail = bench.ripple_core(vreg, code)
+    k_dir = bench.ripple_supply(vreg, code)
+    spur = osc.spur_dbc(abs(k_reg), abs(rejection), abs(k_dir))
 
-    # phase noise
+    # phase noise at the carrier
     ratios, noise_on, noise_off, noise_balanced = bench.noise(vreg, code, held.frequency, held.amplitude)
     if not all(0.8 < ratio < 1.25 for ratio in ratios):
         raise ModelError("poly resistors make no proper thermal noise in .noise: "
@@ -581,19 +723,28 @@ def main():
     spiral = osc.Tank(spirals[(code, MID_CONTROL)])(held.frequency)
     factor = osc.noise_factor(core_noise, resistance, corner.temperature)
     factor_balanced = osc.noise_factor(noise_balanced - noise_off, resistance, corner.temperature)
-    curve = osc.leeson(OFFSETS, held.frequency, quality, resistance, held.amplitude, factor,
-                       corner.temperature)
+    leeson = osc.leeson(OFFSETS, held.frequency, quality, resistance, held.amplitude, factor,
+                        corner.temperature)
+
+    # baseband noise turned into frequency by the 1 MHz responses
+    tail_current, tail_noise = bench.tail_noise(vreg, code)
+    vreg_fm = abs(k_reg) * vreg_noise
+    tail_fm = abs(k_tail) * tail_noise
+    vreg_term = osc.baseband_phase_noise(vreg_fm ** 2, OFFSETS)
+    tail_term = osc.baseband_phase_noise(tail_fm ** 2, OFFSETS)
+    curve = osc.power_sum_db(leeson, vreg_term, tail_term)
     with open(corner.directory / "phase_noise.csv", "w") as table:
-        table.write("offset_hz,phase_noise_dbc_hz\n")
-        for offset, level in zip(OFFSETS, curve):
-            table.write(f"{offset:.6g},{level:.2f}\n")
+        table.write("offset_hz,phase_noise_dbc_hz,leeson_dbc_hz,vreg_dbc_hz,tail_dbc_hz\n")
+        for row in zip(OFFSETS, curve, leeson, vreg_term, tail_term):
+            table.write(f"{row[0]:.6g}," + ",".join(f"{level:.2f}" for level in row[1:]) + "\n")
 
     # whole circuit at the held code
     transistor_frequency, transistor_swing = bench.transistor(code)
     agreement = 100 * abs(held.frequency - transistor_frequency) / transistor_frequency
 
-    print("phase noise is a Leeson estimate from .noise at phases of the driven cycle, "
-          "not a periodic noise analysis")
+    print("phase noise is an estimate: Leeson from .noise at phases of the driven cycle, "
+          "not a periodic noise analysis, plus the tail's and vreg's noise from .noise through "
+          "the 1 MHz responses; the bench's vdd carries no noise")
     figures = [
         ("code", code),
         ("code_ceil", code_ceil),
@@ -606,9 +757,14 @@ def main():
         ("band_low_ghz", frequencies[-1] / 1e9),
         ("freq_vctrl_low_ghz", tuning[0] / 1e9),
         ("freq_vctrl_high_ghz", tuning[1] / 1e9),
-        ("k_reg_mhz_v", k_reg / 1e6),
+        ("k_reg_1mhz_mhz_v", abs(k_reg) / 1e6),
+        ("k_reg_1mhz_deg", phase_degrees(k_reg)),
+        ("k_reg_static_mhz_v", k_reg_static / 1e6),
         ("swing_per_vreg_v_v", swing_per_vreg),
-        ("k_dir_mhz_v", k_dir / 1e6),
+        ("k_tail_2mhz_mhz_ma", abs(k_tail) / 1e9),
+        ("k_tail_2mhz_deg", phase_degrees(k_tail)),
+        ("k_dir_1mhz_mhz_v", abs(k_dir) / 1e6),
+        ("k_dir_1mhz_deg", phase_degrees(k_dir)),
         ("h_reg_db", 20 * math.log10(abs(rejection))),
         ("spur_dbc", spur),
         ("q_loaded", quality),
@@ -618,6 +774,14 @@ def main():
         ("noise_factor_balanced", factor_balanced),
         ("rhigh_noise_ratio", ratios[0]),
         ("rppd_noise_ratio", ratios[1]),
+        ("tail_current_ma", tail_current * 1e3),
+        ("tail_noise_pa_rthz", tail_noise[0] * 1e12),
+        ("tail_fm_noise_hz_rthz", tail_fm[0]),
+        ("vreg_noise_nv_rthz", vreg_noise[0] * 1e9),
+        ("vreg_fm_noise_hz_rthz", vreg_fm[0]),
+        ("phase_noise_leeson_dbc_hz", float(leeson[0])),
+        ("phase_noise_vreg_dbc_hz", float(vreg_term[0])),
+        ("phase_noise_tail_dbc_hz", float(tail_term[0])),
         ("phase_noise_dbc_hz", float(curve[0])),
         ("transistor_freq_ghz", transistor_frequency / 1e9),
         ("transistor_swing_vpk", transistor_swing),

@@ -282,6 +282,20 @@ def leeson(offset, frequency, quality, parallel_resistance, amplitude, factor, t
     return 10 * np.log10(floor * (1 + (frequency / (2 * quality * offset)) ** 2))
 
 
+def baseband_phase_noise(frequency_noise, offset):
+    """L(f_m) = S_f / (2 f_m^2) in dBc/Hz, S_f in Hz^2/Hz."""
+    frequency_noise = np.asarray(frequency_noise, float)
+    offset = np.asarray(offset, float)
+    if np.any(frequency_noise <= 0) or np.any(offset <= 0):
+        raise ModelError("frequency noise and offset must be positive")
+    return 10 * np.log10(frequency_noise / (2 * offset ** 2))
+
+
+def power_sum_db(*levels):
+    """Sum of uncorrelated terms given in dB."""
+    return 10 * np.log10(sum(10 ** (np.asarray(level, float) / 10) for level in levels))
+
+
 # waveforms
 
 def rising_crossings(time, value):
@@ -298,6 +312,49 @@ def cycle_frequency(time, value, start, cycles):
         raise ModelError(f"{max(len(crossings) - 1, 0)} whole cycles after {start:.3g} s, "
                          f"expected at least {cycles}")
     return (len(crossings) - 1) / (crossings[-1] - crossings[0])
+
+
+def cycle_by_cycle(time, value):
+    """Frequency of each whole cycle between rising crossings, at the cycle's midpoint."""
+    crossings = rising_crossings(time, value)
+    if len(crossings) < 3:
+        raise ModelError(f"{len(crossings)} rising crossings, too few for a frequency")
+    return (crossings[:-1] + crossings[1:]) / 2, 1 / np.diff(crossings)
+
+
+def modulation(time, value, offset, reference, start):
+    """Complex component of the frequency at `offset` over whole periods after start.
+
+    A frequency moving as D sin(2 pi offset (t - reference) + phase) returns D exp(j phase).
+    """
+    return modulations(time, value, [offset], reference, start)[0]
+
+
+def modulations(time, value, offsets, reference, start):
+    """Complex components of the frequency at several offsets, fitted together.
+
+    The cycle-by-cycle frequency is fitted with a mean, a linear drift, and a sine
+    and a cosine of 2 pi offset (t - reference) for each offset, over whole periods
+    of the lowest offset after start.
+    """
+    centre, frequency = cycle_by_cycle(time, value)
+    lowest = min(offsets)
+    periods = math.floor((centre[-1] - start) * lowest * (1 + 1e-9))
+    if periods < 1:
+        raise ModelError(f"less than one period at {lowest:.4g} Hz after {start:.4g} s")
+    stop = start + periods / lowest
+    keep = (centre >= start) & (centre <= stop)
+    if np.count_nonzero(keep) < 16:
+        raise ModelError(f"{np.count_nonzero(keep)} cycles between {start:.4g} and {stop:.4g} s")
+    t = centre[keep]
+    columns = [np.ones_like(t), t - (start + stop) / 2]
+    for offset in offsets:
+        angle = 2 * math.pi * offset * (t - reference)
+        columns += [np.sin(angle), np.cos(angle)]
+    fit, *_ = np.linalg.lstsq(np.column_stack(columns), frequency[keep], rcond=None)
+    if not np.all(np.isfinite(fit)):
+        raise ModelError("frequency fit is not finite")
+    return [complex(fit[2 + 2 * k], fit[3 + 2 * k]) for k in range(len(offsets))]
 
 
 def fundamental(time, value, frequency, start, cycles, points=256):

@@ -236,11 +236,13 @@ def test_printed_values_must_all_be_there():
 
 # deck helpers
 
-def test_held_top_level_drops_only_the_regulator():
+def test_held_top_level_drops_the_regulator_and_prescaler_only():
     text = bench.held_top_level()
     assert ".subckt zambra_tank_held vreg vdd" in text
-    assert "zt_regulator" not in text
-    assert "zt_osc" in text and "zt_prescaler" in text and "sg13g2_buf_2" in text
+    assert "zt_regulator" not in text and "zt_prescaler" not in text
+    assert "prescaler_rst" not in text and "xwire_div" not in text
+    assert "zt_osc" in text and "zt_buffer" in text and "sg13g2_inv_4" in text
+    assert text.count("sg13g2_buf_2") == 6
 
 
 def test_periods_table_format(tmp_path):
@@ -267,3 +269,100 @@ def test_error_line_fails_even_after_stepping():
     log = ("Warning: singular matrix:  check node fb\nNote: Dynamic gmin stepping completed\n"
            "Error: measure  t_a  when(WHEN) : out of interval\n")
     assert bench.failed_lines(log) == ["Error: measure  t_a  when(WHEN) : out of interval"]
+
+
+# baseband frequency modulation
+
+def fm_wave(deviation, phase, drift=0.0, carrier=2.5e9, offset=1e6, reference=150e-9, stop=1.4e-6,
+            second=None):
+    time = np.cumsum(np.random.default_rng(3).uniform(1.5e-12, 2.5e-12, int(stop / 2e-12)))
+    cycles = carrier * time + 0.5 * drift * time ** 2
+    for tone_deviation, tone_phase, tone_offset in [(deviation, phase, offset)] + ([second] if second else []):
+        angle = 2 * math.pi * tone_offset * (time - reference) + tone_phase
+        cycles -= tone_deviation / (2 * math.pi * tone_offset) * np.cos(angle)
+    return time, np.sin(2 * math.pi * cycles)
+
+
+@pytest.mark.parametrize("deviation, phase", [(3e6, 0.7), (3e6, -0.7), (-1.5e6, 0.7), (0.4e6, 2.5)])
+def test_modulation_amplitude_and_phase(deviation, phase):
+    time, value = fm_wave(deviation, phase, drift=2e12)
+    component = osc.modulation(time, value, 1e6, 150e-9, 350e-9)
+    expected = deviation * np.exp(1j * phase)
+    assert abs(component - expected) < 0.01 * abs(deviation)
+
+
+def test_modulation_of_a_steady_carrier_is_small():
+    time, value = fm_wave(0.0, 0.0, drift=2e12)
+    assert abs(osc.modulation(time, value, 1e6, 150e-9, 350e-9)) < 1e3
+
+
+def test_modulation_needs_a_whole_period():
+    time, value = fm_wave(3e6, 0.0)
+    with pytest.raises(osc.ModelError):
+        osc.modulation(time, value, 1e6, 150e-9, 0.5e-6)
+    with pytest.raises(osc.ModelError):
+        osc.modulation(time, np.full_like(time, 0.3), 1e6, 150e-9, 350e-9)
+
+
+def test_modulation_run_output_missing_or_garbled(tmp_path):
+    with pytest.raises(osc.ModelError):
+        osc.read_transient(tmp_path / "absent.txt", 1, 1.36e-6)
+    path = tmp_path / "ripple.txt"
+    path.write_text("0 0.1\n1e-12 0.2\n2e-12 nan\n")
+    with pytest.raises(osc.ModelError):
+        osc.read_transient(path, 1, 2e-12)
+
+
+def test_baseband_phase_noise_known_cases():
+    assert osc.baseband_phase_noise(2.0, 1e6) == pytest.approx(-120.0, abs=1e-9)
+    # 300 MHz/V on 40 nV/sqrt(Hz) is 12 Hz/sqrt(Hz)
+    assert osc.baseband_phase_noise((300e6 * 40e-9) ** 2, 1e6) == pytest.approx(-101.427, abs=1e-3)
+    assert osc.baseband_phase_noise(2.0, 10e6) == pytest.approx(-140.0, abs=1e-9)
+    with pytest.raises(osc.ModelError):
+        osc.baseband_phase_noise(0.0, 1e6)
+
+
+def test_power_sum_of_terms():
+    assert osc.power_sum_db(-120.0, -120.0) == pytest.approx(-116.9897, abs=1e-4)
+    assert osc.power_sum_db(-100.0, -130.0, -130.0) == pytest.approx(-99.9913, abs=1e-4)
+
+
+def test_noise_spectrum_must_lie_on_the_offsets(tmp_path):
+    path = tmp_path / "noise.txt"
+    write_table(path, [[offset, 2e-10] for offset in bench.OFFSETS])
+    assert bench.read_noise(path)[0] == pytest.approx(2e-10)
+    write_table(path, [[offset, 2e-10] for offset in bench.OFFSETS * 1.01])
+    with pytest.raises(osc.ModelError):
+        bench.read_noise(path)
+    write_table(path, [[offset, 2e-10] for offset in bench.OFFSETS[:-1]])
+    with pytest.raises(osc.ModelError):
+        bench.read_noise(path)
+    write_table(path, [[offset, 0.0] for offset in bench.OFFSETS])
+    with pytest.raises(osc.ModelError):
+        bench.read_noise(path)
+
+
+def test_supply_ripple_stays_inside_the_supply_range():
+    peak = bench.SUPPLY_RIPPLE
+    for vdd in (1.08, 1.2, 1.32):
+        centre, amplitude = bench.supply_ripple(vdd)
+        assert amplitude == peak
+        assert 1.08 - 1e-12 <= centre - amplitude and centre + amplitude <= 1.32 + 1e-12
+    assert bench.supply_ripple(1.2)[0] == pytest.approx(1.2)
+
+
+def test_two_tones_are_fitted_apart():
+    time, value = fm_wave(3e6, 0.7, drift=2e12, second=(-1.5e6, -1.2, 2e6))
+    first, other = osc.modulations(time, value, [1e6, 2e6], 150e-9, 350e-9)
+    assert abs(first - 3e6 * np.exp(0.7j)) < 0.01 * 3e6
+    assert abs(other + 1.5e6 * np.exp(-1.2j)) < 0.01 * 1.5e6
+
+
+def test_common_source_node_is_found_only_inside_its_cell(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(".subckt zt_osc vreg outp outn\nX1 outp outn source vss sg13_lv_nmos w=1u l=0.13u\n"
+                    ".ends\n.subckt other a b\nX2 a tail b vss sg13_lv_nmos w=1u l=0.13u\n.ends\n")
+    assert bench.has_node(path, "zt_osc", "source")
+    assert not bench.has_node(path, "zt_osc", "tail")
+    assert not bench.has_node(path, "other", "source")
+
