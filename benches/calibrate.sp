@@ -55,12 +55,24 @@ print q_ratio_used
 * the kit's well diode takes its junction potential below zero above about 52 C,
 * so its temperature update follows the model's own cta and tpb instead
 altermod xtop.xosc.xvaractor:dsubw tlevc=1
-save xtop.outp xtop.outn band0 band1 band2 band3 done vdd_pin
-tran 2p 1.40u 0 10p
+save xtop.outp xtop.outn band0 band1 band2 band3 en_core done vdd_pin
+
+* nothing oscillates before the kick and en_core (240.9 ns), so the steps are left to the error
+* control up to 235 ns. Without tmax, ngspice sets the ceiling again at each resume, to tstop/50
+* while nostepsizelimit is set and to tstep (10 ps) once it is unset
+let t_ceiling = 235n
+set nostepsizelimit
+stop when time > $&t_ceiling
+tran 10p 1.40u
+unset nostepsizelimit
+delete all
+resume
 rusage
 
 * done and the held code
 let half = 0.5 * v(vdd_pin)[0]
+let t_core = 0
+meas tran t_core when v(en_core)=$&half rise=1
 meas tran t_done when v(done)=$&half rise=1
 let done_ns = t_done * 1e9
 let t_check = t_done + 1n
@@ -93,10 +105,14 @@ meas tran t_last when vdiff=0 rise=21 td=$&t_start
 let freq_ghz = 20 / (t_last - t_first) / 1e9
 let cal_error_pct = 100 * abs(freq_ghz - 2.5) / 2.5
 
-if moved or (code ne code_at_done)
-  echo "calibration failed: the code moved after done"
+if t_core le t_ceiling
+  echo "calibration failed: en_core rose before the 10 ps step ceiling was restored"
 else
-  print done_ns code freq_ghz cal_error_pct
+  if moved or (code ne code_at_done)
+    echo "calibration failed: the code moved after done"
+  else
+    print done_ns code freq_ghz cal_error_pct
+  end
 end
 .endc
 
