@@ -1,7 +1,7 @@
 Design review
 =============
 
-Cases R1 to R10 are the findings of the design review of the plan, worked out on the kit's data before any circuit was drawn. Cases C1 to C3 come from a second reading of the plan and the specification, in which nothing was simulated; each was then checked here with the shortest bench that shows it, as the last column says. Cases D1 to D6 come from a review of the first landing on the schematic, and L1 to L5 from a reading of the plan for drawing and extracting zt_osc. Case X1 was found by the crossing runs. Cases E1 to E3 come from a review of the drawn core, and M1 to M5 from a reading of the plan for the model, the logic's benches and the flow. The fixes are in the design, and every serious case has a bench figure or a row that covers it, or stands on the pending list while its part is not built.
+Cases R1 to R10 are the findings of the design review of the plan, worked out on the kit's data before any circuit was drawn. Cases C1 to C3 come from a second reading of the plan and the specification, in which nothing was simulated; each was then checked here with the shortest bench that shows it, as the last column says. Cases D1 to D6 come from a review of the first landing on the schematic, and L1 to L5 from a reading of the plan for drawing and extracting zt_osc. Case X1 was found by the crossing runs. Cases E1 to E3 come from a review of the drawn core, and M1 to M5 from a reading of the plan for the model, the logic's benches and the flow. Cases F1 to F5 come from a review of the whole circuit once the specification was met, which found that the frequency follows the amplitude, and N1 to N5 from a reading of the plan that cuts those paths. The fixes are in the design, and every serious case has a bench figure or a row that covers it, or stands on the pending list while its part is not built.
 
 .. list-table::
    :header-rows: 1
@@ -155,8 +155,8 @@ Cases R1 to R10 are the findings of the design review of the plan, worked out on
    * - M1
      - With about 28 dB of rejection at 1 MHz, a circuit slip on vreg must push by some 240 MHz/V before the spur row fails, and a plan that takes the direct pushing from the buffers alone misses a direct path from vdd into the tank, such as the steering gate wired to the vdd-level en_core.
      - serious
-     - K_dir is taken from the spirals, zt_osc, buffers, prescaler and kit drivers with vreg held by a source, and K_reg from zt_osc's own vreg pin moved with the centre taps. The planted slip draws the steering gate onto en_core in the layout.
-     - model bench (k_dir_mhz_v, k_reg_mhz_v, h_reg_db, spur_dbc); fault steering_gate_vdd, drawn in the schematic and the layout, which takes the spur to -15.6 dBc at ss_cold and -16.4 dBc at ss_hot
+     - K_dir is taken from the spirals, zt_osc, buffers and kit drivers with vreg held by a source (with the prescaler too until N5), and K_reg from zt_osc's own vreg pin moved with the centre taps. The planted slip draws the steering gate onto en_core in the layout.
+     - model bench (k_dir_1mhz_mhz_v, k_reg_1mhz_mhz_v, h_reg_db, spur_dbc); fault steering_gate_vdd, drawn in the schematic and the layout, which takes the spur to -15.6 dBc at ss_cold and -16.4 dBc at ss_hot
    * - M2
      - A frequency from the core-off capacitance plus a driven capacitance of the whole cell counts the pair's capacitance twice (about 8% in frequency), and 1/(2 pi sqrt(LC)) ignores the spirals' series loss (0.26 to 0.37%).
      - serious
@@ -177,6 +177,193 @@ Cases R1 to R10 are the findings of the design review of the plan, worked out on
      - moderate
      - The supply and power benches find their code by a four-trial search in the same run (stopping the transient after each trial) instead of a 16-code sweep, the calibration ends 58 ns after done, and the swing, start-up and supply levels read shorter windows. The README's CPU table lists every bench, fault and the flow. The clean-clone CI runs of 26 December took 189 CPU minutes and 29 minutes 51 seconds, and 205 CPU minutes and 32 minutes 20 seconds with the same figures, on a host about a third slower than the one of 25 December. The tt calibration run took 671 and 744 s, over the 10 minutes allowed for one run. Both the budget and that run stand in signoff/pending.
      - README CPU table, from the clean-clone CI run; signoff/pending
+   * - F1
+     - The spur used a static K_reg. At the ripple's frequency the slow nodes (the varactor's gate bias through 30 kOhm) no longer follow, so the pushing at 1 MHz is larger than the static figure and the locked spur row rested on a number that the ripple never sees.
+     - serious
+     - The model bench takes K_reg from a run of zt_osc with its spirals in which vreg carries a 10 mV, 1 MHz sine, the frequency read cycle by cycle and its 1 MHz component fitted over a whole period once the swing has settled, and K_dir likewise with 50 mV at 1 MHz on vdd and vreg held. The spur uses both. On today's design K_reg at 1 MHz reads 259.6 to 399.4 MHz/V, 1.13 to 1.17 times the static figure, and the spur -27.1 dBc at ss_cold, inside the specification's -26 dBc by 1.1 dB. The project's spur_margin row (-36 dBc) is missed at every corner.
+     - model bench (k_reg_1mhz_mhz_v, k_reg_static_mhz_v, k_dir_1mhz_mhz_v, spur_dbc); spur row; spur_margin in signoff/pending; pytest of the FM fit with known deviation and phase
+   * - F2
+     - The phase-noise estimate left out its largest terms, the tail's current noise and vreg's noise turned into frequency at baseband, and the stretch row read met on the carrier's noise alone.
+     - serious
+     - The model bench takes the tail's current noise (.noise of zt_osc with both tank nodes held at vreg, core on) and vreg's noise (.noise of the regulator loaded by the spirals and zt_osc, vref through its 10 kOhm) and adds S_f/(2 f_m^2) for each to the Leeson curve, every term printed apart. On today's design the total at 1 MHz is -96.97 to -99.42 dBc/Hz, so the specification's stretch row now reads missed. vdd carries no noise in the bench.
+     - model bench (phase_noise_leeson_dbc_hz, phase_noise_vreg_dbc_hz, phase_noise_tail_dbc_hz, phase_noise_dbc_hz); stretch rows phase_noise and phase_noise_tt; pytest of the S_f/(2 f_m^2) conversion
+   * - F3
+     - Half of K_reg does not pass through the tail's reference, so a quiet reference alone cannot reach the 30 MHz/V budget.
+     - serious
+     - The tail's reference moves to zt_bias, which is built and meets its rows on its own bench. The other paths were found by runs that move one at a time to a quiet source (below): after the tail's reference (196 to 203 MHz/V) come the bank's switch drive (98 and 208 MHz/V at tt and ss_cold), the steering inverter (93 and 105 MHz/V, which acts through the tail's drain) and the centre taps (81 and 88 MHz/V). zt_osc does not yet take iref, and no path is cut yet.
+     - split runs below (schematic, outside CI); pushing_1mhz stretch row; signoff/pending
+   * - F4
+     - The amplitude window is wide and uncontrolled, and the drain-source stress reaches 1.520 V under mismatch at ff_cold.
+     - serious
+     - Amplitude control is the next step. No device of zt_osc changed in this step, so the stress rows keep their figures.
+     - stress rows; stress_mismatch_ff_cold in signoff/pending
+   * - F5
+     - The CI budget depends on the host, and every step of a calibration run sat at the 10 ps ceiling, including the 235 ns before en_core.
+     - moderate
+     - The calibration run leaves its steps to the error control until 235 ns and restores the 10 ps ceiling before en_core, and fails if en_core rises earlier. On a 350 ns profile at tt and ss_cold the frequency moved by 0.0014% and the swing by 0.2 mV, and a whole calibration at tt held the same code with 14 to 17% less CPU. The start phase stays at 16 reference cycles, because the startup row allows the core 100 ns and the search bench holds a case that starts 80 ns late. The bias phase stays at 32 cycles until the new tail filter's run at ss_cold sets it.
+     - README CPU table; ci_budget in signoff/pending
+   * - N1
+     - A bias block whose current moves 1% for 100 mV on vdd would push 11 MHz/V straight from vdd at 1 MHz, past the supply row, and a static K_dir would not see it.
+     - serious
+     - zt_bias holds iref within 0.1% for 100 mV on vdd and 0.25% for 100 mV on vreg, at DC and at 1 MHz, and K_dir is taken at 1 MHz. Runs that carry the tail will include zt_bias once zt_osc takes iref.
+     - bias bench (vdd_shift_pct, vreg_shift_pct, phase_margin_deg) and rows bias_vdd_rejection, bias_vreg_rejection, bias_phase_margin; model bench (k_dir_1mhz_mhz_v)
+   * - N2
+     - The tail device's own noise (25 pA/sqrt(Hz) at 1 MHz) is 2 Hz/sqrt(Hz) of frequency noise at 80 MHz/mA, above the 1.5 Hz/sqrt(Hz) budget before any other source.
+     - serious
+     - K_I is budgeted at 40 MHz/mA. The split runs below find the pair's own capacitance, which grows with the swing, the largest share (about -74 to -81 MHz/mA of -91 at tt on the schematic), while the varactor opposes it. A pair of half the width took K_I to 54 MHz/mA at tt and raised the pair's drain-source peak by 45 mV at ff_cold, so it waits for amplitude control. The larger tail device is not built yet.
+     - model bench (k_tail_2mhz_mhz_ma, tail_fm_noise_hz_rthz); stretch rows tail_pushing_1mhz and tail_fm_noise; signoff/pending
+   * - N3
+     - A planted slip that returns the tail's reference to vreg cannot fail the spur row, because the tail's filter also keeps the ripple off the gate.
+     - serious
+     - The planted slip returns the tail's filter capacitor to vreg instead of vss, drawn in the layout, and fails a short bench's row on the tail current's response to vreg. It comes with the new filter, which is not built yet.
+     - signoff/pending (fault tail_filter_vreg)
+   * - N4
+     - A filter capacitor large enough for the noise budget cannot be charged by iref alone within the bias phase, so the core would start short of its tail current.
+     - serious
+     - The capacitor is charged during the bias phase by a follower or a scaled copy of iref, and the bias phase comes from a run at ss_cold with the drawn capacitor. zt_bias alone settles within 64 to 127 ns of en with vreg already up. The filter is not built yet.
+     - signoff/pending (tail filter)
+   * - N5
+     - The 1 MHz runs and their rerun by the spur fault take CI past its CPU budget.
+     - serious
+     - One 1 MHz run was timed first: 174.6 s at a 10 ps ceiling, 344 s at 5 ps (0.02% apart) and 97.9 s at 20 ps (3.7% high), so the runs keep 10 ps. The tail's current rides at 2 MHz in the vreg run and is fitted jointly, which read K_reg within 0.6% and K_I within 1% of separate 1 MHz runs at every corner. K_dir's run leaves out the prescaler, its reset inverter and the ck_div8 wire, which reach the tank only through the buffer's load. It read within 2.2% of the whole top level at every corner (0.101 against 0.101 MHz/V at tt, where both sit near the measurement's floor of 0.07 MHz/V) for 307 to 324 s of CPU against 427 to 433 s. The calibration's time before en_core runs under error control (F5).
+     - README CPU table; ci_budget in signoff/pending
+
+Paths from amplitude to frequency
+---------------------------------
+
+The figures of cases F1, F2 and N5 on today's design come from the model bench at the four corners, ``signoff sim signoff/zambra_tank.toml model --corner tt,ss_hot,ss_cold,ff_cold``, on the extracted zt_osc with the other blocks on their schematics, at full Q and the held code 6. They are model figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure at 1 MHz
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - K_reg (MHz/V)
+     - 301.8
+     - 265.3
+     - 399.4
+     - 259.6
+   * - static K_reg (MHz/V)
+     - -266.0
+     - -226.4
+     - -346.6
+     - -225.2
+   * - K_I (MHz/mA)
+     - 68.1
+     - 57.9
+     - 76.9
+     - 53.2
+   * - K_dir (MHz/V)
+     - 0.10
+     - 0.45
+     - 0.73
+     - 0.41
+   * - regulator rejection (dB)
+     - 34.4
+     - 30.8
+     - 33.9
+     - 37.5
+   * - spur (dBc)
+     - -30.6
+     - -27.9
+     - -27.1
+     - -34.3
+   * - tail current noise (pA/sqrt(Hz))
+     - 203.8
+     - 177.3
+     - 170.3
+     - 227.3
+   * - vreg noise (nV/sqrt(Hz))
+     - 42.9
+     - 51.1
+     - 37.7
+     - 34.5
+   * - phase noise, Leeson term (dBc/Hz)
+     - -116.7
+     - -114.5
+     - -117.1
+     - -119.5
+   * - phase noise, vreg term (dBc/Hz)
+     - -100.8
+     - -100.4
+     - -99.5
+     - -104.0
+   * - phase noise, tail term (dBc/Hz)
+     - -100.2
+     - -102.8
+     - -100.7
+     - -101.4
+   * - phase noise, every term (dBc/Hz)
+     - -97.4
+     - -98.3
+     - -97.0
+     - -99.4
+
+The design review of the whole circuit expected K_reg at 1 MHz to be 1.25 to 1.4 times the static figure and K_I near 80 MHz/mA at tt. The model bench reads 1.13 to 1.17 times and 68 MHz/mA. The decks of that review are not in the project, so the difference was not traced.
+
+The shares below come from transient runs of the schematic of zt_osc with its spirals and both buffers, code 6, vctrl 0.6 V, full Q, vreg at 0.85 V behind 2 Ohm and its decoupling, and a 1 MHz sine of 10 mV on vreg or of 40 uA drawn from the pair's common source. The frequency was read cycle by cycle and fitted as in the model bench. The decks were kept outside the project. The schematic lacks the extracted wiring capacitance and runs near 2.86 GHz, so its K values are larger than the extracted core's and show the trend only.
+
+For K_I each part was replaced by its small-signal equivalent at the running operating point (from an AC run at 2.5 GHz), one part a run. A positive share opposes the conversion.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 24 24
+
+   * - Part replaced (K_I share, MHz/mA)
+     - tt
+     - ss_cold
+   * - none (K_I)
+     - -91.2
+     - -97.3
+   * - varactor, by a series RC per gate
+     - +21.9
+     - +30.5
+   * - off bank units, by a series RC per side
+     - +3.1
+     - +0.7
+   * - pair junctions, by fixed capacitors
+     - +0.3
+     - +0.4
+   * - buffers, by their input RC
+     - +0.7
+     - +0.2
+   * - pair gate side (no linear replacement in the kit's model; estimate from a half-width pair and from the pair driven alone)
+     - -74 to -81
+     - -92 to -108
+
+For K_reg one path at a time was moved to a quiet 0.85 V source, each added to the ones before. A negative share opposes the pushing. What is left after the last reaches the tank through the centre taps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 24 24
+
+   * - Path moved to a quiet source (K_reg share, MHz/V)
+     - tt
+     - ss_cold
+   * - none (K_reg)
+     - 428
+     - 551
+   * - tail reference
+     - 203
+     - 196
+   * - bank off-plate bias
+     - -10
+     - -12
+   * - bank switch drive
+     - 98
+     - 208
+   * - enable, core and steering inverters
+     - 93
+     - 105
+   * - left, through the centre taps
+     - 81
+     - 88
+
+The steering inverter's share acts through the tail. A 10 mV rise of the steering gate lifts the tail's drain by 5.9 mV and its current by 8.4 uA at tt, which accounts for 77 of its 93 MHz/V, so it stays after zt_bias takes the reference. Two cuts were tried on the schematic. A pair of half the width, with the trim capacitors raised to keep the tank's capacitance, took K_I to -54.1 and -51.4 MHz/mA and K_reg to 280 and 329 MHz/V, but lowered the common source by 36 to 38 mV and raised the pair's drain-source peak at ff_cold by 45 mV, so it waits for amplitude control. The bank's switch drive fed from vreg through 500 kOhm and a 60 by 60 um MIM capacitor took K_reg to 332 and 347 MHz/V with the frequency and swing unchanged. Its droop when bit 3 switches and the resistor's noise were not checked. Neither cut is in the design.
 
 Series resistance of the tank paths
 -----------------------------------

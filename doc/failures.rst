@@ -90,3 +90,9 @@ Planted steering slip refused as an extraction
 
 Model bench stopped on a recovered singular matrix
    With the steering fault in place, the transistor run of the model bench at ss_cold printed a singular-matrix warning at the operating point, which dynamic gmin stepping then got past, and the bench counted the warning as a failed run, so the spur row had no value at that corner. The bench now counts a singular matrix only when no completed gmin or source stepping follows it (tests/test_oscillator.py holds both cases), and every line with an error still fails the run.
+
+Tail reference too slow to start
+   The first sizing of zt_bias let its amplifier slew the mirror gate down from vdd at the amplifier's tail current alone. With a 4.5 uA tail and 2 um mirror devices, iref had reached only 40% of its final value 400 ns after en, against a bias phase of 205 ns. A start-up pull-down now takes the mirror gate most of the way and lets go once the sense node passes about 0.4 V, the mirror devices are 1 um long and the amplifier's tail carries 9 uA. A stronger pull-down (1/0.5 um) overshot the gate to 0.15 V and took about 300 ns to recover at ff_cold, so the pull device is 0.5/1 um. iref now settles within 64 to 127 ns of en with vreg already up (bias bench, schematic).
+
+Direct pushing read at its own floor
+   The first 1 MHz run on vdd carried 10 mV, as the vreg run does, and read K_dir as 0.38 MHz/V at tt. A run with no ripple at all read a 1 MHz component of 3.6 kHz from the held circuit's own settling (the tail filter after its late start, the varactor's gate bias), which is 0.36 MHz/V at 10 mV, so the figure was almost all floor. The run now carries 50 mV centred inside 1.08 to 1.32 V, which puts the floor near 0.07 MHz/V. The same run at a 20 ps step ceiling read 7.6 MHz/V, 75 times the 10 ps figure, so the vdd run keeps the 10 ps ceiling (extracted core, hand decks of the model bench's vdd run at tt).

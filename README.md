@@ -97,7 +97,7 @@ The kit must be installed under `$PDK_ROOT` (ihp-sg13g2), with ngspice 45, Icaru
 
 | path | contents |
 | --- | --- |
-| ip/ | one hand-written SPICE subcircuit a block, the generated spiral netlist and the top level; ip/zt_osc.spice holds the drawn core (pair, tail, filter, bank and varactor) as one flat cell |
+| ip/ | one hand-written SPICE subcircuit a block, the generated spiral netlist and the top level; ip/zt_osc.spice holds the drawn core (pair, tail, filter, bank and varactor) as one flat cell; ip/zt_bias.spice holds the tail's reference current from vref, which the top level does not place yet |
 | layout/ | layout/zt_osc.py draws zt_osc from three regions (core.py, bank.py and its own varactor region) with one drawing helper (drawing.py); extract.py turns klayout-pex's netlist into the one the benches simulate; plot.py draws the layout plot |
 | rtl/ | the search logic in SystemVerilog |
 | model/ | spiral.py, the Greenhouse spiral model, which writes ip/zt_spiral.spice; oscillator.py, the system model; bench.py, its command bench; tables.py, which copies the model's frequency tables |
@@ -121,6 +121,7 @@ Every deck bench is a plain ngspice deck in benches/, run by signoff at each cor
 | power | whole circuit, the same search, then the mean supply current over 20 ns | code, idd_ma | 1 | 63 s | 1.0 min |
 | regulator | regulator with the oscillator as its load: loop gain by double injection with the tail in the dummy branch and in the pair, rejection, settling from en, settled level | phase_margin_deg, settle_ns, vreg_v, vreg_error_mv, psrr_1mhz_db, line_reg_db | 12 | 7 s | 1.5 min |
 | tank | zt_osc with the core held off, small-signal | c_side_code0_ff, c_side_code15_ff, varactor_span_ff, tuning_units | 4 | 1 s | 4 s |
+| bias | zt_bias loaded by the tail's reference device: iref, loop gain by double injection, iref's change for 100 mV on vdd and on vreg at DC and 1 MHz, its noise at 1 MHz with vref through 10 kOhm, settling from en | iref_ua, phase_margin_deg, vdd_shift_pct, vreg_shift_pct, noise_1mhz_pa_rthz, settle_ns | 4 | 1 s | 4 s |
 | buffer | one buffer from a 2.5 GHz sine through 500 Ohm at 1.08 and 1.32 V | cin_108_ff, cin_132_ff, cin_shift_ff, rin_kohm | 4 | 15 s | 0.9 min |
 | prescaler | the divider from kit inverters at 1.5, 2.5 and 3.3 GHz | div_ok_1g5, div_ok_2g5, div_ok_3g3, stage1_delay_*_ps | 13 | 14 s | 3.4 min |
 | model | model/bench.py: 11 block runs (regulator, tank AC, driven core, pushing on vreg and vdd, phase-sampled noise, the transistor run), then the model | spur_dbc, phase_noise_dbc_hz, agreement_pct and the model's parameters | 4 | 124 s of ngspice | 8.5 min |
@@ -153,11 +154,12 @@ model/oscillator.py is a describing-function model of the oscillator, written wi
 | core | large-signal admittance of zt_osc with the core on, from the fundamental of the current under a driven differential sine, less the AC admittance at the same code and vctrl, so nothing is counted twice | driven transients at codes 0 and 15, 0.2 to 1.7 V differential peak, interpolated in code |
 | frequency and swing | the swing where the real part of the sum is zero, the frequency where the imaginary part is zero | |
 | search | the count of each trial, floor or ceil of f / 39.0625 MHz depending on phase, kept at 64 or more; both phases are followed, giving the held code and the code the other phase can give | |
-| spur | 20 log10(f_dev / 2 MHz), f_dev = (K_reg abs(H_reg) + K_dir) x 10 mV | K_reg from zt_osc with its spirals and vreg at +-10 mV on its own pin and the centre taps; H_reg from an AC run of the regulator loaded by zt_osc; K_dir from the spirals, zt_osc, buffers, prescaler and kit drivers with vreg held by a source and vdd 100 mV apart inside 1.08 to 1.32 V |
-| phase noise (estimate) | Leeson, with R_p and Q from the tank at the held code, the swing above, and a noise factor from the core's noise current | .op and .noise of zt_osc at 16 phases of the driven cycle, weighted by sin squared of the phase and averaged, less the cell's own noise in the tank's bias state |
+| spur | 20 log10(f_dev / 2 MHz), f_dev = (abs(K_reg) abs(H_reg) + abs(K_dir)) x 10 mV, the pushing taken at 1 MHz | K_reg from zt_osc with its spirals, vreg held by a source that carries 10 mV at 1 MHz on its own pin and the centre taps; H_reg from an AC run of the regulator loaded by zt_osc; K_dir from the spirals, zt_osc, buffers and kit drivers with vreg held and 50 mV at 1 MHz on vdd inside 1.08 to 1.32 V. Each run reads the frequency cycle by cycle and fits its component at the ripple's frequency over one whole period after the swing has settled |
+| tail pushing | K_I, the frequency's response to a current at the pair's common source | a 40 uA sine at 2 MHz drawn from the common source in the same run as the vreg ripple, fitted jointly with it |
+| phase noise (estimate) | Leeson, with R_p and Q from the tank at the held code, the swing above, and a noise factor from the core's noise current, plus S_f / (2 f_m^2) for vreg's noise through K_reg and the tail's noise through K_I | .op and .noise of zt_osc at 16 phases of the driven cycle, weighted by sin squared of the phase and averaged, less the cell's own noise in the tank's bias state; .noise of the tail current (zt_osc with both tank nodes held at vreg, core on) and of vreg (the regulator loaded by the spirals and zt_osc, vref through its 10 kOhm) over 1 to 100 MHz |
 | agreement | the model's frequency at its held code against the transistors | the whole circuit (regulator, spirals, extracted zt_osc, buffers, prescaler, kit drivers) with that code forced, vctrl 0.6 V, read over 20 cycles from 40 ns after en_core |
 
-The phase noise is an estimate. ngspice has no periodic noise analysis and its devices make no noise in a transient, so the noise factor comes from .noise at frozen phases of the cycle. Flicker noise is not modelled, so the curve starts at 1 MHz. The poly resistors' thermal noise was checked on a one-resistor deck of rhigh and of rppd, which gave 4kTR. The K_dir runs start with the tail in the dummy branch and turn the core on at 0.1 ns, because the circuit with vreg held has no operating point with the core on at ss_cold, so the tail filter is still recovering when the frequency is read. In hand runs of the bench while it was built, two ways of starting gave K_dir values 0.2 MHz/V apart, and repeated runs at the same settings agreed within 1 kHz.
+The phase noise is an estimate. ngspice has no periodic noise analysis and its devices make no noise in a transient, so the noise factor comes from .noise at frozen phases of the cycle, and the baseband terms from .noise of the tail current and of vreg turned into frequency by the responses at the ripple's frequency. The responses are taken at 1 and 2 MHz and applied at every offset. The bench's vdd carries no noise. Flicker noise is not modelled, so the curve starts at 1 MHz. The poly resistors' thermal noise was checked on a one-resistor deck of rhigh and of rppd, which gave 4kTR. The K_dir run starts with the tail in the dummy branch and turns the core on at 0.1 ns, because the circuit with vreg held has no operating point with the core on at ss_cold. The run still settles after the fit starts, which reads as 3.6 kHz of 1 MHz component with no ripple at all, so vdd carries 50 mV and the floor lies near 0.07 MHz/V. At tt K_dir reads 0.10 MHz/V, so there it is a bound. The K_dir run leaves out the prescaler, its reset inverter and the ck_div8 wire, which reach the tank only through the buffer's load. In hand runs at the four corners this read within 2.2% of the whole top level for two thirds of the CPU. The tail's response rides at 2 MHz in the vreg run, where it read within 1% of a separate 1 MHz run at every corner, and both tones are fitted together. A 10 ps step ceiling read K_reg within 0.02% of 5 ps, while 20 ps read it 3.7% high.
 
 The bench also writes the model's frequency per code at vctrl 0.6 V. `make periods` runs it at the four corners and copies the tables to tests/cases/periods_<corner>.txt, where the logic bench reads them. Each table names the command and the date of the run that made it.
 
@@ -177,7 +179,7 @@ After synthesis only bit 6 of the count bus reaches count_read, because the rule
 
 ## Simulation notes
 
-The whole-circuit decks use trapezoidal integration at reltol 1e-3 with a 10 ps step ceiling, and the calibration deck sets xtrtol to 7 because ngspice otherwise lowers trtol to 1 for the whole circuit once an XSPICE device is present. On a 300 ns profile these settings read the frequency within 0.03% of gear integration at reltol 1e-4 with a 4 ps ceiling, in half the CPU time.
+The whole-circuit decks use trapezoidal integration at reltol 1e-3 with a 10 ps step ceiling, and the calibration deck sets xtrtol to 7 because ngspice otherwise lowers trtol to 1 for the whole circuit once an XSPICE device is present. On a 300 ns profile these settings read the frequency within 0.03% of gear integration at reltol 1e-4 with a 4 ps ceiling, in half the CPU time. The calibration deck runs its first 235 ns, before en_core, with ngspice's nostepsizelimit set, so the error control picks the steps, then stops, unsets it and resumes at the 10 ps ceiling. It fails if en_core rises before 235 ns. On a 350 ns profile at tt and ss_cold this moved the frequency by 0.0014% and the swing by 0.2 mV, and a whole calibration at tt held the same code with 14 to 17% less CPU.
 
 The kit's SVaricap contains a well-to-substrate diode whose junction potential (0.1 V) ngspice's default temperature update takes below zero above about 52 C, and its capacitance is then NaN. Every deck that holds the tank sets tlevc to 1 on that diode model with altermod, so the diode keeps its potential and scales its capacitance by the model's own cta. Nothing changes at 27 C.
 
@@ -190,5 +192,7 @@ Magic cannot extract the SVaricap, so zt_osc signs off on its own netlist. `make
 ## Not built
 
 The specification asks for an own script that measures the latch-up rule LU.b and the wide-metal spacing rules. No such script is written, because the project writes no check that signoff makes, and signoff's drc runs the kit's main KLayout deck, which holds both. The drc log of zt_osc shows the rules LU.b, M1.e, M1.f, M2.e, M2.f, M3.e, M3.f, M4.e, M4.f, M5.e, M5.f, TM1.b, TM2.b and TM2.bR executed, with no violation.
+
+zt_bias is built with its bench, but zt_osc does not take its current yet. The tail reference is still a resistor from vreg behind a 5 kOhm, 1 pF filter, so the pushing on vreg and the tail's noise are those of the design before zt_bias. The low-noise tail filter with its charge path, the larger tail device, the redrawn core and the planted slip of the filter capacitor returned to vreg wait for that change. The amplitude-to-frequency conversion is split by part (the design review, paths from amplitude to frequency), but no cut is in the design. All of these stand in signoff/pending.
 
 An amplitude loop, which would widen the amplitude window and mend the drain-source stress under mismatch at ff_cold, is not built. Neither are a calibration status output, forced-code and re-calibration modes, the layout of the regulator, buffers, prescaler and logic, and the divide-by-2 quadrature stage, which is later work.
