@@ -151,7 +151,7 @@ A target outside the bank's range ends on code 0 or 15 with done asserted. If th
 Electrical characteristics
 --------------------------
 
-Minimum and maximum are taken over the corners tt (1.20 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C), with resistors and capacitors at their matching extremes, and over the spirals at their stated Q and at 70% of it where the row asks. Typical is tt with full Q. Every figure comes from the clean-clone CI run of 26 December 2026 at commit 91cd6f7 (``signoff run signoff/zambra_tank.toml``). The source column says what was simulated: "extracted core" means zt_osc as drawn and extracted, with the regulator, buffers, prescaler and kit drivers as transistors on their schematics and the spirals from their Greenhouse model; "model" means model/oscillator.py on block runs of the same netlists at the same corner.
+Minimum and maximum are taken over the corners tt (1.20 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C), with resistors and capacitors at their matching extremes, and over the spirals at their stated Q and at 70% of it where the row asks. Typical is tt with full Q. Every figure comes from the clean-clone CI run of 26 December 2026 at commit 7067c1c (``signoff run signoff/zambra_tank.toml``). The source column says what was simulated: "extracted core" means zt_osc as drawn and extracted, with the regulator, buffers, prescaler and kit drivers as transistors on their schematics and the spirals from their Greenhouse model; "model" means model/oscillator.py on block runs of the same netlists at the same corner.
 
 .. list-table::
    :header-rows: 1
@@ -165,8 +165,8 @@ Minimum and maximum are taken over the corners tt (1.20 V, 27 C), ss_hot (1.08 V
      - Source
    * - calibrated frequency error from 2.500 GHz, vctrl 0.6 V
      - 0.02%
-     - 0.67%
-     - 1.15%
+     - 0.68%
+     - 1.14%
      - at most 4%
      - extracted core, search in the loop
    * - held code
@@ -247,34 +247,40 @@ Minimum and maximum are taken over the corners tt (1.20 V, 27 C), ss_hot (1.08 V
      -
      -
      - flow power report, typical library, ref_clk 156.25 MHz, ck_div8 312.5 MHz
-   * - spur from 10 mV of ripple at 1 MHz on vdd
-     - -35.5 dBc
-     - -31.5 dBc
-     - -28.0 dBc
+   * - spur from 10 mV of ripple at 1 MHz on vdd, pushing taken at 1 MHz
+     - -34.3 dBc
+     - -30.6 dBc
+     - -27.1 dBc
      - at most -26 dBc
      - model
-   * - phase noise at 1 MHz offset (estimate)
-     - -119.5 dBc/Hz
-     - -116.7 dBc/Hz
-     - -114.5 dBc/Hz
-     - at most -112 dBc/Hz (stretch)
-     - model, Leeson with a noise factor from .noise
+   * - phase noise at 1 MHz offset, every term (estimate)
+     - -99.4 dBc/Hz
+     - -97.4 dBc/Hz
+     - -97.0 dBc/Hz
+     - at most -112 dBc/Hz (stretch, missed)
+     - model, Leeson and baseband terms from .noise
    * - model frequency against the transistors at the held code
      - 0.12%
      - 0.12%
      - 0.56%
      - at most 1%
      - model and extracted core
-   * - pushing on vreg, K_reg
-     - -347 MHz/V
-     - -266 MHz/V
-     - -225 MHz/V
+   * - pushing on vreg at 1 MHz, K_reg
+     - 259.6 MHz/V
+     - 301.8 MHz/V
+     - 399.4 MHz/V
      -
      - model bench, zt_osc with its spirals
-   * - direct pushing from vdd, K_dir
-     - -0.36 MHz/V
-     - 0.20 MHz/V
-     - 0.98 MHz/V
+   * - tail pushing, K_I (2 MHz, within 1% of 1 MHz)
+     - 53.2 MHz/mA
+     - 68.1 MHz/mA
+     - 76.9 MHz/mA
+     -
+     - model bench, zt_osc with its spirals
+   * - direct pushing from vdd at 1 MHz, K_dir
+     - 0.10 MHz/V
+     - 0.10 MHz/V
+     - 0.75 MHz/V
      -
      - model bench, vreg held
    * - regulator rejection at 1 MHz, loaded by zt_osc
@@ -306,7 +312,64 @@ Under device mismatch at tt (8 fixed-seed samples) the band overlap stays at lea
 
 The calibration resolves one count of the 32-cycle window (1.56% of 2.5 GHz) and one band step, so the held code can sit one step either side of 2.5 GHz, depending on the phase of the window against ck_div8. The model gives code 6 at every corner for one phase and code 7 for the other.
 
-The phase noise is an estimate. ngspice has no periodic noise analysis, so the noise factor (6.1 to 10.3) comes from .noise of the core at 16 frozen phases of the driven cycle, weighted by the tank's sensitivity. Flicker noise is not modelled, so the curve starts at 1 MHz.
+The frequency follows the amplitude, so slow disturbances of vreg and of the tail current become frequency modulation. The table gives the responses at 1 MHz and the baseband noise at each corner, at the held code 6 with full Q, from the model bench on the extracted core. The pushing on vreg at 1 MHz is 1.13 to 1.17 times its static value, because the varactor's gate bias follows a slow step but not a 1 MHz one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - At 1 MHz
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - K_reg (MHz/V)
+     - 301.8
+     - 265.3
+     - 399.4
+     - 259.6
+   * - static K_reg (MHz/V)
+     - -266.0
+     - -226.4
+     - -346.6
+     - -225.2
+   * - K_I (MHz/mA)
+     - 68.1
+     - 57.9
+     - 76.9
+     - 53.2
+   * - K_dir (MHz/V)
+     - 0.10
+     - 0.46
+     - 0.75
+     - 0.42
+   * - tail current noise (pA/sqrt(Hz))
+     - 203.8
+     - 177.3
+     - 170.3
+     - 227.3
+   * - vreg noise (nV/sqrt(Hz))
+     - 42.9
+     - 51.1
+     - 37.7
+     - 34.5
+   * - phase noise, Leeson term (dBc/Hz)
+     - -116.7
+     - -114.5
+     - -117.1
+     - -119.5
+   * - phase noise, vreg term (dBc/Hz)
+     - -100.8
+     - -100.4
+     - -99.5
+     - -104.0
+   * - phase noise, tail term (dBc/Hz)
+     - -100.2
+     - -102.8
+     - -100.7
+     - -101.4
+
+The phase noise is an estimate. ngspice has no periodic noise analysis, so the Leeson term's noise factor comes from .noise of the core at 16 frozen phases of the driven cycle, weighted by the tank's sensitivity, and the baseband terms from .noise of the tail current and of vreg turned into frequency by K_I and K_reg. The bench's vdd carries no noise. Flicker noise is not modelled, so the curve starts at 1 MHz. K_dir at tt lies near the measurement's floor of about 0.07 MHz/V and is a bound.
 
 Search logic
 ------------
@@ -353,7 +416,7 @@ Curves
 
 .. figure:: phase_noise.png
 
-   Phase noise against offset at the model's held code at each corner. This is a Leeson estimate with a noise factor from .noise, not a periodic noise analysis. CI run of 26 December 2026.
+   Phase noise against offset at the model's held code, every term at each corner (left) and each term at tt (right). This is an estimate from .noise, Leeson's term with the tail's and vreg's noise through the 1 MHz responses, not a periodic noise analysis. CI run of 26 December 2026 at commit 7067c1c.
 
 Layout
 ------

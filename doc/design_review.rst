@@ -200,7 +200,7 @@ Cases R1 to R10 are the findings of the design review of the plan, worked out on
    * - F5
      - The CI budget depends on the host, and every step of a calibration run sat at the 10 ps ceiling, including the 235 ns before en_core.
      - moderate
-     - The calibration run leaves its steps to the error control until 235 ns and restores the 10 ps ceiling before en_core, and fails if en_core rises earlier. On a 350 ns profile at tt and ss_cold the frequency moved by 0.0014% and the swing by 0.2 mV, and a whole calibration at tt held the same code with 14 to 17% less CPU. The start phase stays at 16 reference cycles, because the startup row allows the core 100 ns and the search bench holds a case that starts 80 ns late. The bias phase stays at 32 cycles until the new tail filter's run at ss_cold sets it.
+     - The calibration run leaves its steps to the error control until 235 ns and restores the 10 ps ceiling before en_core, and fails if en_core rises earlier. On a 350 ns profile at tt and ss_cold the frequency moved by 0.0014% and the swing by 0.2 mV, and a whole calibration at tt held the same code with 14 to 17% less CPU. In the clean-clone CI run at commit 7067c1c the eight calibration runs took 411 to 527 s each, against 10 CPU minutes a run, and the whole CI 216 CPU minutes and 46:45. The start phase stays at 16 reference cycles, because the startup row allows the core 100 ns and the search bench holds a case that starts 80 ns late. The bias phase stays at 32 cycles until the new tail filter's run at ss_cold sets it.
      - README CPU table; ci_budget in signoff/pending
    * - N1
      - A bias block whose current moves 1% for 100 mV on vdd would push 11 MHz/V straight from vdd at 1 MHz, past the supply row, and a static K_dir would not see it.
@@ -231,7 +231,7 @@ Cases R1 to R10 are the findings of the design review of the plan, worked out on
 Paths from amplitude to frequency
 ---------------------------------
 
-The figures of cases F1, F2 and N5 on today's design come from the model bench at the four corners, ``signoff sim signoff/zambra_tank.toml model --corner tt,ss_hot,ss_cold,ff_cold``, on the extracted zt_osc with the other blocks on their schematics, at full Q and the held code 6. They are model figures.
+The figures of cases F1 and F2 on the design before any cut come from the model bench in the clean-clone CI run of 26 December 2026 at commit 7067c1c (``signoff run signoff/zambra_tank.toml``), on the extracted zt_osc with the other blocks on their schematics, at full Q and the held code 6. They are model figures. A hand run of the same bench with the prescaler still in the vdd ripple run read the same figures but K_dir (0.10, 0.45, 0.73 and 0.41 MHz/V).
 
 .. list-table::
    :header-rows: 1
@@ -259,9 +259,9 @@ The figures of cases F1, F2 and N5 on today's design come from the model bench a
      - 53.2
    * - K_dir (MHz/V)
      - 0.10
-     - 0.45
-     - 0.73
-     - 0.41
+     - 0.46
+     - 0.75
+     - 0.42
    * - regulator rejection (dB)
      - 34.4
      - 30.8
@@ -269,7 +269,7 @@ The figures of cases F1, F2 and N5 on today's design come from the model bench a
      - 37.5
    * - spur (dBc)
      - -30.6
-     - -27.9
+     - -27.8
      - -27.1
      - -34.3
    * - tail current noise (pA/sqrt(Hz))

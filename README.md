@@ -22,12 +22,12 @@ zambra-tank is a self-calibrating 2.5 GHz LC oscillator for the clock unit of an
 
 ## Results
 
-Figures from the clean-clone CI run of 26 December 2026 at commit 91cd6f7 (`signoff run signoff/zambra_tank.toml`), worst over tt, ss_hot, ss_cold and ff_cold and, where the row asks, over full and 70% spiral Q. The column "view" says what was simulated. "Extracted core" means zt_osc as drawn and extracted (layout/zt_osc.py, then layout/extract.py), with the regulator, buffers, prescaler and kit drivers as transistors on their schematics and the spirals from the Greenhouse model; signoff's own table calls these rows "met on the schematic" because those other blocks are schematics. "Model" means model/oscillator.py on block runs of the same netlists at the same corner. The run ends SIGNOFF PASS.
+Figures from the clean-clone CI run of 26 December 2026 at commit 7067c1c (`signoff run signoff/zambra_tank.toml`), worst over tt, ss_hot, ss_cold and ff_cold and, where the row asks, over full and 70% spiral Q. The column "view" says what was simulated. "Extracted core" means zt_osc as drawn and extracted (layout/zt_osc.py, then layout/extract.py), with the regulator, buffers, prescaler and kit drivers as transistors on their schematics and the spirals from the Greenhouse model; signoff's own table calls these rows "met on the schematic" because those other blocks are schematics. "Model" means model/oscillator.py on block runs of the same netlists at the same corner. Every row of the specification is met. The run ends SIGNOFF OPEN, because spur_margin, a row of the project's own, is missed and stands in signoff/pending.
 
 | row | limit | worst figure | where | view | state |
 | --- | --- | --- | --- | --- | --- |
-| function_tt (calibrated frequency error, tt) | at most 4% | 0.67% (code 6, 2.5167 GHz) | tt | extracted core, other blocks on their schematics | met |
-| calibrated_frequency | at most 4% | 1.15% (code 7, 2.4713 GHz) | ss_hot, full Q | extracted core, other blocks on their schematics | met |
+| function_tt (calibrated frequency error, tt) | at most 4% | 0.68% (code 6, 2.5170 GHz) | tt | extracted core, other blocks on their schematics | met |
+| calibrated_frequency | at most 4% | 1.14% (code 7, 2.4716 GHz) | ss_hot, full Q | extracted core, other blocks on their schematics | met |
 | band_low (code 15, vctrl 0.2 V) | at most 2.30 GHz | 2.239 GHz | ff_cold, 70% Q | extracted core, other blocks on their schematics | met |
 | band_high (code 0, vctrl 1.0 V) | at least 2.70 GHz | 2.771 GHz | ff_cold, full Q | extracted core, other blocks on their schematics | met |
 | band_overlap | at least 0 | 25.7 MHz | ss_hot, full Q | extracted core, other blocks on their schematics | met |
@@ -36,11 +36,11 @@ Figures from the clean-clone CI run of 26 December 2026 at commit 91cd6f7 (`sign
 | startup | at most 100 ns | 8.7 ns | ss_hot, 70% Q | extracted core, other blocks on their schematics | met |
 | buffer_startup | at most 100 ns | 6.5 ns | ss_hot, 70% Q | extracted core, other blocks on their schematics | met |
 | supply_shift (1.08 to 1.32 V at the searched code) | at most 1 MHz | 0.33 MHz | tt, 70% Q | extracted core, other blocks on their schematics | met |
-| spur (10 mV, 1 MHz on vdd) | at most -26 dBc | -28.0 dBc | ss_cold | model | met |
+| spur (10 mV, 1 MHz on vdd, pushing taken at 1 MHz) | at most -26 dBc | -27.1 dBc | ss_cold | model | met |
 | supply_current | at most 10 mA | 2.62 mA | tt | extracted core, other blocks on their schematics | met |
 | regulator_stability | at least 45 deg | 56.5 deg | ff_cold | regulator with the extracted core as load | met |
 | model_agreement | at most 1% | 0.56% (2.5240 against 2.5100 GHz, code 6) | ss_hot | model against extracted core | met |
-| phase_noise (stretch), at 1 MHz | at most -112 dBc/Hz | -114.5 dBc/Hz (estimate from .noise) | ss_hot | model | met |
+| phase_noise (stretch), at 1 MHz, every term | at most -112 dBc/Hz | -97.0 dBc/Hz (estimate from .noise) | ss_cold | model | missed, gates nothing |
 | search_bench | no failed case | 0 of 37 | | Icarus, model's corner tables | met |
 | reset_test | no unknown output | 0 of 2781 samples | | Icarus | met |
 | flow_violations | none | 0 | | stock OpenROAD flow | met |
@@ -59,6 +59,15 @@ Rows of the project's own, from the same run:
 | regulator_settling (en to 1% of vreg) | at most 150 ns | 87.1 ns | ss_hot | regulator with the extracted core as load |
 | regulator_level_mismatch (vreg against 17/12 of vref) | within 25 mV | 4.6 mV | tt, 8 mismatch samples | regulator with the extracted core as load |
 | prescaler_range, prescaler_range_low (divide by 8 at 3.3 and 1.5 GHz) | exact | exact | every corner, 8 mismatch samples, and ff at 1.08 V and 85 C | schematic |
+| bias_phase_margin (zt_bias loop, loaded by the tail's reference device) | at least 60 deg | 65.4 deg | ff_cold | schematic |
+| bias_vdd_rejection (iref for 100 mV on vdd, worse of DC and 1 MHz) | at most 0.1% | 0.077% | ss_cold | schematic |
+| bias_vreg_rejection (iref for 100 mV on vreg, worse of DC and 1 MHz) | at most 0.25% | 0.234% | ss_hot | schematic |
+| spur_margin (as spur) | at most -36 dBc | -27.1 dBc, missed, pending | ss_cold | model |
+| pushing_1mhz (stretch, K_reg at 1 MHz) | at most 30 MHz/V | 399.4 MHz/V, missed | ss_cold | model bench, extracted core |
+| tail_pushing_1mhz (stretch, K_I) | at most 40 MHz/mA | 76.9 MHz/mA, missed | ss_cold | model bench, extracted core |
+| supply_pushing_1mhz (stretch, K_dir at 1 MHz) | at most 3 MHz/V | 0.75 MHz/V | ss_cold | model bench, extracted core |
+| tail_fm_noise (stretch, K_I times the tail's noise at 1 MHz) | at most 1.5 Hz/sqrt(Hz) | 13.9 Hz/sqrt(Hz), missed | tt | model estimate from .noise |
+| phase_noise_tt (stretch, every term) | at most -118 dBc/Hz | -97.4 dBc/Hz, missed | tt | model estimate from .noise |
 
 The drawn core alone, from `signoff run signoff/zt_osc.toml` in the same CI run, which ends SIGNOFF PASS:
 
@@ -72,9 +81,11 @@ The drawn core alone, from `signoff run signoff/zt_osc.toml` in the same CI run,
 
 The extraction step prints the wiring capacitance on the tank nodes: 170.8 fF on outp (73.2 fF to vss, 41.5 fF to outn, 14.2 fF to the varactor gate) and 177.5 fF on outn. Two 4 um trim capacitors (about 100 fF per side) centre the bands on it.
 
-Five planted faults are caught in the same runs: the spiral model's mutual-inductance sign (pytest), a feed-forward slip in the regulator (regulator_stability), the steering switch's gate wired to the vdd-level en_core in the schematic and the layout (spur: -15.6 dBc at ss_cold and -16.4 dBc at ss_hot), the search keeping a bit at 63 edges (search_bench), and a misplaced via in zt_osc's layout (lvs).
+Five planted faults are caught in the same runs: the spiral model's mutual-inductance sign (pytest), a feed-forward slip in the regulator (regulator_stability), the steering switch's gate wired to the vdd-level en_core in the schematic and the layout (spur: -14.9 dBc at ss_cold and -17.0 dBc at ss_hot, K_dir at 1 MHz 29.3 and 21.9 MHz/V), the search keeping a bit at 63 edges (search_bench), and a misplaced via in zt_osc's layout (lvs).
 
-One case is unmet and stands in signoff/pending. At ff_cold with full Q, device mismatch takes the drain-source stress above 1.5 V in four of eight fixed-seed samples, up to 1.520 V (`make mismatch-stress`, outside CI, doc/crossings.rst), where the nominal run reads 1.491 V. The amplitude window is narrow at both ends, and an amplitude loop or a tail that tracks the corner is the fix. The pushing on vreg is -225 to -347 MHz/V, so the spur row rests on the regulator's 31 to 38 dB of rejection at 1 MHz. The wiring resistance of the tank paths is not extracted (capacitance only); doc/design_review.rst gives an estimate.
+The frequency follows the amplitude, and the amplitude follows vreg and the tail current. At 1 MHz the pushing on vreg is 259.6 to 399.4 MHz/V (1.13 to 1.17 times the static figure), the tail pushing 53.2 to 76.9 MHz/mA and the direct pushing from vdd 0.10 to 0.75 MHz/V, so the spur row rests on the regulator's 31 to 38 dB of rejection at 1 MHz and keeps 1.1 dB at ss_cold. The tail's current noise (170 to 227 pA/sqrt(Hz)) and vreg's noise (34 to 51 nV/sqrt(Hz)) at 1 MHz set the phase noise near -97 to -99 dBc/Hz, where the carrier's own noise gives -114.5 to -119.5. zt_bias, the reference that takes the tail off vreg, is built and meets its rows, but zt_osc does not use it yet. The parts of that step that are not built, and the rows that wait for them, stand in signoff/pending with their figures.
+
+At ff_cold with full Q, device mismatch takes the drain-source stress above 1.5 V in four of eight fixed-seed samples, up to 1.520 V (`make mismatch-stress`, outside CI, doc/crossings.rst), where the nominal run reads 1.491 V. The amplitude window is narrow at both ends, and an amplitude loop or a tail that tracks the corner is the fix. This case stands in signoff/pending too. The wiring resistance of the tank paths is not extracted (capacitance only); doc/design_review.rst gives an estimate.
 
 ## Use
 
@@ -109,38 +120,38 @@ The kit must be installed under `$PDK_ROOT` (ihp-sg13g2), with ngspice 45, Icaru
 
 ## Benches
 
-Every deck bench is a plain ngspice deck in benches/, run by signoff at each corner it names (tt at 1.20 V and 27 C, ss_hot at 1.08 V and 85 C, ss_cold at 1.08 V and -40 C, ff_cold at 1.32 V and -40 C) and, where a row asks, with the spirals' losses raised to 70% Q. The model, logic and flow benches are command benches. The times below come from the clean-clone CI run of 26 December 2026 at commit 91cd6f7, in which eight single-threaded runs shared eight cores: a deck's time is ngspice's elapsed time from its log, which is close to its CPU time there. The same tt calibration deck took 493 s in an earlier run of the same kind on 25 December, so this host ran about a third slower.
+Every deck bench is a plain ngspice deck in benches/, run by signoff at each corner it names (tt at 1.20 V and 27 C, ss_hot at 1.08 V and 85 C, ss_cold at 1.08 V and -40 C, ff_cold at 1.32 V and -40 C) and, where a row asks, with the spirals' losses raised to 70% Q. The model, logic and flow benches are command benches. The times below come from the clean-clone CI run of 26 December 2026 at commit 7067c1c, in which eight single-threaded runs shared eight cores: a deck's time is ngspice's elapsed time from its log, which is close to its CPU time there, and the model bench's is the sum of its runs' CPU time.
 
 | bench | what it runs | prints | runs | time at tt | CPU in all |
 | --- | --- | --- | --- | --- | --- |
-| calibrate | whole circuit from en, search logic in Icarus through d_cosim, vctrl 0.6 V, 1.40 us | cal_error_pct, code, done_ns, freq_ghz | 8 | 671 s | 77.5 min |
-| bands | regulator, spirals, zt_osc and both buffers, code stepped 0 to 15 every 8 ns at vctrl 0.2 and 1.0 V | band_low_ghz, band_high_ghz, overlap_mhz | 16 | 82 s | 22.8 min |
-| swing | whole circuit from a settled regulator, code 0 then 15 from 80 ns, 200 ns | swing_vpk, vds_max_v, vg_max_v | 8 | 94 s | 12.2 min |
-| startup | whole circuit from a settled regulator, en_core at 5 ns with a 50 uV differential kick, 110 ns at each of codes 0 and 15 | startup_ns, buffer_ready_ns | 8 | 97 s | 13.2 min |
-| supply | whole circuit, a four-trial search at the corner's supply (the run stops after each trial to set the next code), then the held code at 1.08 V for 100 ns and 1.14 to 1.32 V in 70 ns steps, each level read over 70 cycles | code, shift_mhz | 8 | 218 s | 25.6 min |
-| power | whole circuit, the same search, then the mean supply current over 20 ns | code, idd_ma | 1 | 63 s | 1.0 min |
-| regulator | regulator with the oscillator as its load: loop gain by double injection with the tail in the dummy branch and in the pair, rejection, settling from en, settled level | phase_margin_deg, settle_ns, vreg_v, vreg_error_mv, psrr_1mhz_db, line_reg_db | 12 | 7 s | 1.5 min |
-| tank | zt_osc with the core held off, small-signal | c_side_code0_ff, c_side_code15_ff, varactor_span_ff, tuning_units | 4 | 1 s | 4 s |
-| bias | zt_bias loaded by the tail's reference device: iref, loop gain by double injection, iref's change for 100 mV on vdd and on vreg at DC and 1 MHz, its noise at 1 MHz with vref through 10 kOhm, settling from en | iref_ua, phase_margin_deg, vdd_shift_pct, vreg_shift_pct, noise_1mhz_pa_rthz, settle_ns | 4 | 1 s | 4 s |
-| buffer | one buffer from a 2.5 GHz sine through 500 Ohm at 1.08 and 1.32 V | cin_108_ff, cin_132_ff, cin_shift_ff, rin_kohm | 4 | 15 s | 0.9 min |
-| prescaler | the divider from kit inverters at 1.5, 2.5 and 3.3 GHz | div_ok_1g5, div_ok_2g5, div_ok_3g3, stage1_delay_*_ps | 13 | 14 s | 3.4 min |
-| model | model/bench.py: 11 block runs (regulator, tank AC, driven core, pushing on vreg and vdd, phase-sampled noise, the transistor run), then the model | spur_dbc, phase_noise_dbc_hz, agreement_pct and the model's parameters | 4 | 124 s of ngspice | 8.5 min |
+| calibrate | whole circuit from en, search logic in Icarus through d_cosim, vctrl 0.6 V, 1.40 us, the first 235 ns under the error control | cal_error_pct, code, done_ns, freq_ghz | 8 | 527 s | 59.2 min |
+| bands | regulator, spirals, zt_osc and both buffers, code stepped 0 to 15 every 8 ns at vctrl 0.2 and 1.0 V | band_low_ghz, band_high_ghz, overlap_mhz | 16 | 112 s | 29.5 min |
+| swing | whole circuit from a settled regulator, code 0 then 15 from 80 ns, 200 ns | swing_vpk, vds_max_v, vg_max_v | 8 | 77 s | 9.7 min |
+| startup | whole circuit from a settled regulator, en_core at 5 ns with a 50 uV differential kick, 110 ns at each of codes 0 and 15 | startup_ns, buffer_ready_ns | 8 | 125 s | 16.9 min |
+| supply | whole circuit, a four-trial search at the corner's supply (the run stops after each trial to set the next code), then the held code at 1.08 V for 100 ns and 1.14 to 1.32 V in 70 ns steps, each level read over 70 cycles | code, shift_mhz | 8 | 187 s | 23.7 min |
+| power | whole circuit, the same search, then the mean supply current over 20 ns | code, idd_ma | 1 | 59 s | 1.0 min |
+| regulator | regulator with the oscillator as its load: loop gain by double injection with the tail in the dummy branch and in the pair, rejection, settling from en, settled level | phase_margin_deg, settle_ns, vreg_v, vreg_error_mv, psrr_1mhz_db, line_reg_db | 12 | 28 s | 5.5 min |
+| tank | zt_osc with the core held off, small-signal | c_side_code0_ff, c_side_code15_ff, varactor_span_ff, tuning_units | 4 | 3 s | 12 s |
+| bias | zt_bias loaded by the tail's reference device: iref, loop gain by double injection, iref's change for 100 mV on vdd and on vreg at DC and 1 MHz, its noise at 1 MHz with vref through 10 kOhm, settling from en | iref_ua, phase_margin_deg, vdd_shift_pct, vreg_shift_pct, noise_1mhz_pa_rthz, settle_ns | 4 | 4 s | 18 s |
+| buffer | one buffer from a 2.5 GHz sine through 500 Ohm at 1.08 and 1.32 V | cin_108_ff, cin_132_ff, cin_shift_ff, rin_kohm | 4 | 13 s | 0.9 min |
+| prescaler | the divider from kit inverters at 1.5, 2.5 and 3.3 GHz | div_ok_1g5, div_ok_2g5, div_ok_3g3, stage1_delay_*_ps | 13 | 34 s | 7.5 min |
+| model | model/bench.py: 12 block runs (regulator with its rejection and noise, tank AC, driven core, static pushing on vreg, 1.36 us with a 1 MHz ripple on vreg and a 2 MHz current at the common source, 1.36 us with a 1 MHz ripple on vdd, phase-sampled noise, tail noise, the transistor run), then the model | spur_dbc, phase_noise_dbc_hz and its terms, agreement_pct, the responses at 1 MHz and the model's parameters | 4 | 576 s of ngspice (177 s and 325 s for the two ripple runs) | 38.4 min |
 | logic | benches/logic/run.py: 37 search cases and the reset test in Icarus | search_failures, reset_unknown_outputs | 1 | about 2 s | about 2 s |
 | flow | flow/run.py: the stock flow to the final layout on two threads, the timing read back at each corner, one power report | route_violations, slack_slow_ns, slack_fast_ns, logic_current_ua | 1 | about 90 s (a hand run timed by /usr/bin/time) | about 1.5 min |
-| osc (signoff/zt_osc.toml) | zt_osc alone with the spirals, vreg at 0.85 V behind 2 Ohm and its decoupling, code 0 then 15 | swing_vpk | 8 | 53 s | 7.2 min |
+| osc (signoff/zt_osc.toml) | zt_osc alone with the spirals, vreg at 0.85 V behind 2 Ohm and its decoupling, code 0 then 15 | swing_vpk | 8 | 46 s | 6.1 min |
 
 The faults rerun their rows in a patched copy of the project, and the checks of the drawn core run the kit's decks:
 
 | item | what it runs | time |
 | --- | --- | --- |
-| fault steering_gate_vdd | `make layout` (layout and extraction) and the model bench at four corners, two at a time | 58 s to build, 291 s of wall time for the model at four corners (about 10 CPU minutes) |
+| fault steering_gate_vdd | `make layout` (layout and extraction) and the model bench at four corners, two at a time | about 1 minute to build, about 18 minutes of wall time for the model at four corners (36.5 CPU minutes) |
 | fault regulator_feedforward | the regulator bench at four corners | 19 s |
 | fault search_threshold | the logic bench | 2 s |
 | fault spiral_sign | pytest of the spiral model | 2 s |
 | fault layout_vreg_via (signoff/zt_osc.toml) | `make gds` and LVS | 14 s |
-| drc, lvs, pex of zt_osc | the kit's KLayout decks, Magic's capacitance for the pex comparison | 62 s (LVS 51 s) |
+| drc, lvs, pex of zt_osc | the kit's KLayout decks, Magic's capacitance for the pex comparison | 59 s (LVS 50 s) |
 
-The whole of .ci/run on a clean clone with an empty HOME, timed by /usr/bin/time, took 189 CPU minutes and 29 minutes 51 seconds on eight cores at commit 91cd6f7. A later run at commit 16661a0, whose benches give the same figures, took 205 CPU minutes and 32 minutes 20 seconds on the same host (its tt calibration run 744 s), so the 200 CPU minutes and 30 minutes that CI may use are met in one run and missed in the other, and the budget stands in signoff/pending. In both runs the calibration alone takes about 80 CPU minutes, and the same deck took about a third less on the host of 25 December. The whole-circuit decks were shortened where no figure reads the simulated time (the calibration ends 58 ns after done, and the supply and power benches find their code by a four-trial search in 100 ns instead of a 16-code sweep over 158 ns), and the model bench with its fault, the flow and the logic bench were added. The tt calibration run took 671 s and 744 s in the two runs, over the 10 CPU minutes allowed for one ngspice run (the other seven took 531 to 589 s in the first). Every step of that run sits at the 10 ps ceiling, including the 226 ns before en_core, and the case is listed in signoff/pending.
+The whole of .ci/run on a clean clone with an empty HOME, timed by /usr/bin/time, took 216 CPU minutes and 46 minutes 45 seconds on eight cores at commit 7067c1c, against the 200 CPU minutes and 30 minutes that CI may use, so the budget stands in signoff/pending. The earlier runs of 26 December took 189 and 205 CPU minutes (29:51 and 32:20) on the same host. The model bench grew from about 2 to about 9.6 CPU minutes a corner with its two 1.36 us runs at the ripple's frequency, and the steering fault reruns it at four corners, two at a time, which alone takes about 18 minutes of wall time after the main run. The calibration gave back about 18 CPU minutes, because its first 235 ns now run under ngspice's error control: its eight runs took 411 to 527 s each, all inside the 10 CPU minutes allowed for one ngspice run, where the tt run took 671 and 744 s before. A host a third slower would take the tt run to about 700 s and the whole CI to about 290 CPU minutes. On a 2-core machine even this host's 216 CPU minutes come to 108 minutes of CPU a core, close to CI's 120 minutes, so the next cut of CPU is the vdd ripple run (325 s a corner), which the steering fault also reruns.
 
 The calibration schedule is set by the search logic: en passes a two-stage synchroniser, en_reg rises one reference cycle later, en_core 32 cycles after that, and each of the four bits takes 4 cycles to settle, 32 to count and 3 to read, so done rises 1.342 us after en in every calibration run.
 
