@@ -66,7 +66,7 @@ bench: all
 crossings: CROSSING_CORNERS := fast_hot_low,slow_mos_fast_passives,fast_mos_slow_passives
 crossings: all
 	status=0; \
-	signoff sim benches/crossings.toml regulator tank buffer prescaler --corner $(CROSSING_CORNERS) --samples 0 -j 3 --out $(BUILD)/crossings/short || status=1; \
+	signoff sim benches/crossings.toml regulator tank buffer prescaler bias --corner $(CROSSING_CORNERS) --samples 0 -j 3 --out $(BUILD)/crossings/short || status=1; \
 	signoff sim benches/crossings.toml bands swing --corner $(CROSSING_CORNERS) --samples 0 -j 3 --out $(BUILD)/crossings/bands_swing || status=1; \
 	signoff sim benches/crossings.toml startup --corner $(CROSSING_CORNERS) --at q_ratio=1.0 -j 3 --out $(BUILD)/crossings/startup || status=1; \
 	exit $$status

@@ -249,3 +249,18 @@ swing.vg_max_v                          0.7  1.352 V    at most 1.65 V (stress_g
 startup.startup_ns                      1.0  6.08 ns    at most 100 ns (startup)                     met    C
 startup.buffer_ready_ns                 1.0  0.94 ns    at most 100 ns (buffer_startup)              met    C
 ======================================  ===  =========  ===========================================  =====  ===
+
+Tail reference
+--------------
+
+zt_bias was run at the three crossings on 26 December 2026 with ``signoff sim benches/crossings.toml bias --corner fast_hot_low,slow_mos_fast_passives,fast_mos_slow_passives -j 3`` (schematic, loaded by the tail's reference device, vreg from a 0.85 V source). The supply rejection misses at fast_hot_low, where the sense-side cascode sits closest to the edge of saturation. The case is kept as the row bias_vdd_rejection_fast_hot_low and stands in signoff/pending.
+
+======================  ==========  ============  =================  ==================  ================
+crossing                iref        loop margin   vdd, 100 mV        vreg, 100 mV        noise at 1 MHz
+======================  ==========  ============  =================  ==================  ================
+fast_hot_low            107.3 uA    74.2 deg      0.171% (missed)    0.201%              20.6 pA/sqrt(Hz)
+slow_mos_fast_passives  107.0 uA    77.2 deg      0.086%             0.217%              20.8 pA/sqrt(Hz)
+fast_mos_slow_passives  89.5 uA     65.8 deg      0.017%             0.128%              16.6 pA/sqrt(Hz)
+======================  ==========  ============  =================  ==================  ================
+
+The limits are those of the rows bias_phase_margin (at least 60 deg), bias_vdd_rejection (at most 0.1%) and bias_vreg_rejection (at most 0.25%). The rejection figures are the worse of DC and 1 MHz.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Cases R1 to R10 are the findings of the design review of the plan, worked out on the kit's data before any circuit was drawn. Cases C1 to C3 come from a second reading of the plan and the specification, in which nothing was simulated; each was then checked here with the shortest bench that shows it, as the last column says. Cases D1 to D6 come from a review of the first landing on the schematic, and L1 to L5 from a reading of the plan for drawing and extracting zt_osc. Case X1 was found by the crossing runs. Cases E1 to E3 come from a review of the drawn core, and M1 to M5 from a reading of the plan for the model, the logic's benches and the flow. Cases F1 to F5 come from a review of the whole circuit once the specification was met, which found that the frequency follows the amplitude, and N1 to N5 from a reading of the plan that cuts those paths. The fixes are in the design, and every serious case has a bench figure or a row that covers it, or stands on the pending list while its part is not built.
+Cases R1 to R10 are the findings of the design review of the plan, worked out on the kit's data before any circuit was drawn. Cases C1 to C3 come from a second reading of the plan and the specification, in which nothing was simulated; each was then checked here with the shortest bench that shows it, as the last column says. Cases D1 to D6 come from a review of the first landing on the schematic, and L1 to L5 from a reading of the plan for drawing and extracting zt_osc. Cases X1 and X2 were found by the crossing runs. Cases E1 to E3 come from a review of the drawn core, and M1 to M5 from a reading of the plan for the model, the logic's benches and the flow. Cases F1 to F5 come from a review of the whole circuit once the specification was met, which found that the frequency follows the amplitude, and N1 to N5 from a reading of the plan that cuts those paths. The fixes are in the design, and every serious case has a bench figure or a row that covers it, or stands on the pending list while its part is not built.
 
 .. list-table::
    :header-rows: 1
@@ -227,6 +227,11 @@ Cases R1 to R10 are the findings of the design review of the plan, worked out on
      - serious
      - One 1 MHz run was timed first: 174.6 s at a 10 ps ceiling, 344 s at 5 ps (0.02% apart) and 97.9 s at 20 ps (3.7% high), so the runs keep 10 ps. The tail's current rides at 2 MHz in the vreg run and is fitted jointly, which read K_reg within 0.6% and K_I within 1% of separate 1 MHz runs at every corner. K_dir's run leaves out the prescaler, its reset inverter and the ck_div8 wire, which reach the tank only through the buffer's load. It read within 2.2% of the whole top level at every corner (0.101 against 0.101 MHz/V at tt, where both sit near the measurement's floor of 0.07 MHz/V) for 307 to 324 s of CPU against 427 to 433 s. The calibration's time before en_core runs under error control (F5).
      - README CPU table; ci_budget in signoff/pending
+   * - X2
+     - At fast_hot_low (ff, 1.08 V, 85 C) zt_bias's iref moves 0.171% for 100 mV on vdd, against 0.1%, because the master's cascode keeps only 0.14 to 0.22 V above the 0.6 V sense node.
+     - moderate
+     - Not fixed. A mirror and cascodes twice as wide read 0.156% and cost the loop margin at ff_cold. The case is kept as a row.
+     - row bias_vdd_rejection_fast_hot_low, in signoff/pending; crossing runs (doc/crossings.rst)
 
 Paths from amplitude to frequency
 ---------------------------------

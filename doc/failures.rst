@@ -96,3 +96,6 @@ Tail reference too slow to start
 
 Direct pushing read at its own floor
    The first 1 MHz run on vdd carried 10 mV, as the vreg run does, and read K_dir as 0.38 MHz/V at tt. A run with no ripple at all read a 1 MHz component of 3.6 kHz from the held circuit's own settling (the tail filter after its late start, the varactor's gate bias), which is 0.36 MHz/V at 10 mV, so the figure was almost all floor. The run now carries 50 mV centred inside 1.08 to 1.32 V, which puts the floor near 0.07 MHz/V. The same run at a 20 ps step ceiling read 7.6 MHz/V, 75 times the 10 ps figure, so the vdd run keeps the 10 ps ceiling (extracted core, hand decks of the model bench's vdd run at tt).
+
+Tail reference supply rejection at fast_hot_low
+   The crossing runs of zt_bias read iref moving 0.171% for 100 mV on vdd with fast devices at 1.08 V and 85 C, against 0.1%, where the locked corners read at most 0.077% (schematic, ``signoff sim benches/crossings.toml bias``). The sense resistor holds its end of the master cascode at 0.6 V, so at 1.08 V that cascode keeps only 0.14 to 0.22 V of drain-source voltage, and the master's and the copy's drains move apart with vdd by about 7 mV per 100 mV. A mirror and cascodes twice as wide read 0.156% and took the loop margin to 59.3 deg at ff_cold, so that change was not kept. This is not fixed. The case is a row of the project and stands in signoff/pending.

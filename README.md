@@ -62,6 +62,7 @@ Rows of the project's own, from the same run:
 | bias_phase_margin (zt_bias loop, loaded by the tail's reference device) | at least 60 deg | 65.4 deg | ff_cold | schematic |
 | bias_vdd_rejection (iref for 100 mV on vdd, worse of DC and 1 MHz) | at most 0.1% | 0.077% | ss_cold | schematic |
 | bias_vreg_rejection (iref for 100 mV on vreg, worse of DC and 1 MHz) | at most 0.25% | 0.234% | ss_hot | schematic |
+| bias_vdd_rejection_fast_hot_low (as bias_vdd_rejection, ff at 1.08 V and 85 C) | at most 0.1% | 0.171%, missed, pending | ff, 1.08 V, 85 C | schematic |
 | spur_margin (as spur) | at most -36 dBc | -27.1 dBc, missed, pending | ss_cold | model |
 | pushing_1mhz (stretch, K_reg at 1 MHz) | at most 30 MHz/V | 399.4 MHz/V, missed | ss_cold | model bench, extracted core |
 | tail_pushing_1mhz (stretch, K_I) | at most 40 MHz/mA | 76.9 MHz/mA, missed | ss_cold | model bench, extracted core |
