@@ -236,7 +236,7 @@ Cases R1 to R10 are the findings of the design review of the plan, worked out on
 Paths from amplitude to frequency
 ---------------------------------
 
-The figures of cases F1 and F2 on the design before any cut come from the model bench in the clean-clone CI run of 26 December 2026 at commit 7067c1c (``signoff run signoff/zambra_tank.toml``), on the extracted zt_osc with the other blocks on their schematics, at full Q and the held code 6. They are model figures. A hand run of the same bench with the prescaler still in the vdd ripple run read the same figures but K_dir (0.10, 0.45, 0.73 and 0.41 MHz/V).
+The figures of cases F1 and F2 on the design before any cut come from the model bench in the clean-clone CI run of 26 December 2026 at commit 7067c1c (``signoff run signoff/zambra_tank.toml``), on the extracted zt_osc with the other blocks on their schematics, at full Q and the held code 6. They are model figures. A hand run of the same bench with the prescaler still in the vdd ripple run read the same figures except K_dir (0.10, 0.45, 0.73 and 0.41 MHz/V).
 
 .. list-table::
    :header-rows: 1
@@ -308,7 +308,7 @@ The figures of cases F1 and F2 on the design before any cut come from the model 
      - -97.0
      - -99.4
 
-The design review of the whole circuit expected K_reg at 1 MHz to be 1.25 to 1.4 times the static figure and K_I near 80 MHz/mA at tt. The model bench reads 1.13 to 1.17 times and 68 MHz/mA. The decks of that review are not in the project, so the difference was not traced.
+The runs behind cases F1 and N2 read K_reg at 1 MHz as 1.25 to 1.4 times the static figure and K_I near 80 MHz/mA at tt. The model bench reads 1.13 to 1.17 times and 68 MHz/mA. The decks of those runs are not in the project, so the difference was not traced.
 
 The shares below come from transient runs of the schematic of zt_osc with its spirals and both buffers, code 6, vctrl 0.6 V, full Q, vreg at 0.85 V behind 2 Ohm and its decoupling, and a 1 MHz sine of 10 mV on vreg or of 40 uA drawn from the pair's common source. The frequency was read cycle by cycle and fitted as in the model bench. The decks were kept outside the project. The schematic lacks the extracted wiring capacitance and runs near 2.86 GHz, so its K values are larger than the extracted core's and show the trend only.
 

@@ -22,7 +22,7 @@ zambra-tank is a self-calibrating 2.5 GHz LC oscillator for the clock unit of an
 
 ## Results
 
-Figures from the clean-clone CI run of 26 December 2026 at commit 7067c1c (`signoff run signoff/zambra_tank.toml`), worst over tt, ss_hot, ss_cold and ff_cold and, where the row asks, over full and 70% spiral Q. The column "view" says what was simulated. "Extracted core" means zt_osc as drawn and extracted (layout/zt_osc.py, then layout/extract.py), with the regulator, buffers, prescaler and kit drivers as transistors on their schematics and the spirals from the Greenhouse model; signoff's own table calls these rows "met on the schematic" because those other blocks are schematics. "Model" means model/oscillator.py on block runs of the same netlists at the same corner. Every row of the specification that gates is met, and its stretch row on phase noise now reads missed with every term counted. The run ends SIGNOFF OPEN, because spur_margin, a row of the project's own, is missed and stands in signoff/pending.
+Figures from the clean-clone CI run of 26 December 2026 at commit 7067c1c (`signoff run signoff/zambra_tank.toml`), worst over tt, ss_hot, ss_cold and ff_cold and, where the row asks, over full and 70% spiral Q. The column "view" says what was simulated. "Extracted core" means zt_osc as drawn and extracted (layout/zt_osc.py, then layout/extract.py), with the regulator, buffers, prescaler and kit drivers as transistors on their schematics and the spirals from the Greenhouse model; signoff's own table calls these rows "met on the schematic" because those other blocks are schematics. "Model" means model/oscillator.py on block runs of the same netlists at the same corner. Every row of the specification that gates is met, and its stretch row on phase noise now reads missed with every term counted. The run ends SIGNOFF OPEN, because spur_margin, a row of the project's own, is missed and stands in signoff/pending. The row bias_vdd_rejection_fast_hot_low was added after that run, from the crossing runs of zt_bias. The clean-clone run at commit 1582e11 read it at 0.171% against 0.1%, gave every other figure unchanged, and ends SIGNOFF OPEN with both rows pending.
 
 | row | limit | worst figure | where | view | state |
 | --- | --- | --- | --- | --- | --- |
@@ -152,7 +152,7 @@ The faults rerun their rows in a patched copy of the project, and the checks of 
 | fault layout_vreg_via (signoff/zt_osc.toml) | `make gds` and LVS | 14 s |
 | drc, lvs, pex of zt_osc | the kit's KLayout decks, Magic's capacitance for the pex comparison | 59 s (LVS 50 s) |
 
-The whole of .ci/run on a clean clone with an empty HOME, timed by /usr/bin/time, took 216 CPU minutes and 46 minutes 45 seconds on eight cores at commit 7067c1c, against the 200 CPU minutes and 30 minutes that CI may use, so the budget stands in signoff/pending. A second clean-clone run at commit bf692a5, which changed only documents, gave the same figures in 220 CPU minutes and 48 minutes 39 seconds. The earlier runs of 26 December took 189 and 205 CPU minutes (29:51 and 32:20) on the same host. The model bench grew from about 2 to about 9.6 CPU minutes a corner with its two 1.36 us runs at the ripple's frequency, and the steering fault reruns it at four corners, two at a time, which alone takes about 18 minutes of wall time after the main run. The calibration gave back about 18 CPU minutes, because its first 235 ns now run under ngspice's error control: its eight runs took 411 to 527 s each, all inside the 10 CPU minutes allowed for one ngspice run, where the tt run took 671 and 744 s before. A host a third slower would take the tt run to about 700 s and the whole CI to about 290 CPU minutes. On a 2-core machine even this host's 216 CPU minutes come to 108 minutes of CPU a core, close to CI's 120 minutes, so the next cut of CPU is the vdd ripple run (325 s a corner), which the steering fault also reruns.
+The whole of .ci/run on a clean clone with an empty HOME, timed by /usr/bin/time, took 216 CPU minutes and 46 minutes 45 seconds on eight cores at commit 7067c1c, against the 200 CPU minutes and 30 minutes that CI may use, so the budget stands in signoff/pending. Two later clean-clone runs gave the same figures: at commit bf692a5, which changed only documents, in 220 CPU minutes and 48 minutes 39 seconds, and at commit 1582e11, which added the fast_hot_low row of zt_bias, in 227 CPU minutes and 49 minutes 47 seconds. The earlier runs of 26 December took 189 and 205 CPU minutes (29:51 and 32:20) on the same host. The model bench grew from about 2 to about 9.6 CPU minutes a corner with its two 1.36 us runs at the ripple's frequency, and the steering fault reruns it at four corners, two at a time, which alone takes about 18 minutes of wall time after the main run. The calibration gave back about 18 CPU minutes, because its first 235 ns now run under ngspice's error control: its eight runs took 411 to 527 s each, all inside the 10 CPU minutes allowed for one ngspice run, where the tt run took 671 and 744 s before. A host a third slower would take the tt run to about 700 s and the whole CI to about 290 CPU minutes. On a 2-core machine even this host's 216 CPU minutes come to 108 minutes of CPU a core, close to CI's 120 minutes, so the next cut of CPU is the vdd ripple run (325 s a corner), which the steering fault also reruns.
 
 The calibration schedule is set by the search logic: en passes a two-stage synchroniser, en_reg rises one reference cycle later, en_core 32 cycles after that, and each of the four bits takes 4 cycles to settle, 32 to count and 3 to read, so done rises 1.342 us after en in every calibration run.
 
