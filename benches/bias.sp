@@ -18,10 +18,10 @@ ren en_pin en 1k
 
 xbias vdd vreg vref en iref 0 zt_bias
 
-* load as zt_osc will present it: today's diode-connected reference device of
-* the tail mirror, sg13_lv_nmos 40/0.5 um in 10 fingers
+* load as zt_osc will present it: the diode-connected reference unit of the
+* 16-unit tail mirror, sg13_lv_nmos 80/1 um in 10 fingers
 vmeter iref load 0
-xload load load 0 0 sg13_lv_nmos w=40u l=0.5u ng=10
+xload load load 0 0 sg13_lv_nmos w=80u l=1u ng=10
 
 * the meter's current as a voltage, for .noise
 hmeter current_out 0 vmeter 1
