@@ -1,6 +1,7 @@
 zambra-tank band coverage over the bank codes and the varactor range
 
 .include ../ip/zt_regulator.spice
+.include ../ip/zt_bias.spice
 .include ../ip/zt_spiral.spice
 .include ../ip/zt_osc.spice
 .include ../ip/zt_buffer.spice
@@ -45,9 +46,10 @@ xwire3 band3 0 cparasitic c=10f
 
 * oscillator
 xregulator vdd vref en vreg 0 zt_regulator
+xbias vdd vreg vref en iref 0 zt_bias
 xspiral_p vreg outp 0 zt_spiral
 xspiral_n vreg outn 0 zt_spiral
-xosc vreg outp outn band0 band1 band2 band3 vctrl en en_core 0 zt_osc
+xosc vreg outp outn band0 band1 band2 band3 vctrl en en_core iref 0 zt_osc
 
 * buffers and their loads
 xbuffer_p vdd outp ck_p 0 zt_buffer

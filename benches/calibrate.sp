@@ -1,6 +1,7 @@
 zambra-tank calibration with the search logic in the loop
 
 .include ../ip/zt_regulator.spice
+.include ../ip/zt_bias.spice
 .include ../ip/zt_spiral.spice
 .include ../ip/zt_osc.spice
 .include ../ip/zt_buffer.spice
@@ -55,7 +56,7 @@ print q_ratio_used
 * the kit's well diode takes its junction potential below zero above about 52 C,
 * so its temperature update follows the model's own cta and tpb instead
 altermod xtop.xosc.xvaractor:dsubw tlevc=1
-save xtop.outp xtop.outn band0 band1 band2 band3 en_core done vdd_pin
+save xtop.outp xtop.outn band0 band1 band2 band3 en_core done vdd_pin xtop.iref xtop.xosc.tail_gate
 
 * nothing oscillates before the kick and en_core (240.9 ns), so the steps are left to the error
 * control up to 235 ns. Without tmax, ngspice sets the ceiling again at each resume, to tstop/50
@@ -74,6 +75,11 @@ let half = 0.5 * v(vdd_pin)[0]
 let t_core = 0
 meas tran t_core when v(en_core)=$&half rise=1
 meas tran t_done when v(done)=$&half rise=1
+
+* tail gate against the reference device as the core turns on
+meas tran gate_at_core find v(xtop.xosc.tail_gate) at=$&t_core
+meas tran reference_at_core find v(xtop.iref) at=$&t_core
+let tail_gate_error_pct = 100 * abs(gate_at_core - reference_at_core) / reference_at_core
 let done_ns = t_done * 1e9
 let t_check = t_done + 1n
 meas tran b0_done find v(band0) at=$&t_check
@@ -111,7 +117,7 @@ else
   if moved or (code ne code_at_done)
     echo "calibration failed: the code moved after done"
   else
-    print done_ns code freq_ghz cal_error_pct
+    print done_ns code freq_ghz cal_error_pct tail_gate_error_pct
   end
 end
 .endc

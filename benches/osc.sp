@@ -2,6 +2,7 @@ zambra-tank drawn core alone: tank swing at codes 0 and 15
 
 .include ../ip/zt_spiral.spice
 .include ../ip/zt_osc.spice
+.include ../ip/zt_bias.spice
 .include ../ip/zt_buffer.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
@@ -18,6 +19,8 @@ vregulated vreg_pin 0 0.85
 rregulated vreg_pin vreg 2
 xdecouple vreg 0 cap_cmim w=80u l=80u
 
+vreference vref_pin 0 0.6
+rreference vref_pin vref 10k
 vcontrol ctrl_pin 0 0.6
 rcontrol ctrl_pin vctrl 1k
 
@@ -38,7 +41,9 @@ xdrive3 band3 bits vdd 0 sg13g2_buf_2
 * core with its spirals and the clock buffers as load
 xspiral_p vreg outp 0 zt_spiral
 xspiral_n vreg outn 0 zt_spiral
-xosc vreg outp outn band0 band1 band2 band3 vctrl en en_core 0 zt_osc
+* the tail's reference current, as the top level delivers it
+xbias vdd vreg vref en iref 0 zt_bias
+xosc vreg outp outn band0 band1 band2 band3 vctrl en en_core iref 0 zt_osc
 xbuffer_p vdd outp ck_p 0 zt_buffer
 xbuffer_n vdd outn ck_n 0 zt_buffer
 xload_p ck_p_load ck_p vdd 0 sg13g2_inv_4

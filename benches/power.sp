@@ -1,6 +1,7 @@
 zambra-tank supply current, calibrated and running
 
 .include ../ip/zt_regulator.spice
+.include ../ip/zt_bias.spice
 .include ../ip/zt_spiral.spice
 .include ../ip/zt_osc.spice
 .include ../ip/zt_buffer.spice

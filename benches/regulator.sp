@@ -1,6 +1,7 @@
 zambra-tank regulator loop gain, rejection and settling with the oscillator as its load
 
 .include ../ip/zt_regulator.spice
+.include ../ip/zt_bias.spice
 .include ../ip/zt_spiral.spice
 .include ../ip/zt_osc.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
@@ -30,9 +31,10 @@ rband2 band2 0 1k
 rband3 band3 0 1k
 
 xregulator vdd vref en vreg 0 zt_regulator
+xbias vdd vreg vref en iref 0 zt_bias
 xspiral_p vreg outp 0 zt_spiral
 xspiral_n vreg outn 0 zt_spiral
-xosc vreg outp outn band0 band1 band2 band3 vctrl en en_core 0 zt_osc
+xosc vreg outp outn band0 band1 band2 band3 vctrl en en_core iref 0 zt_osc
 
 * loop probe at the series resistor in front of the feedback gate: a floating
 * current across it is a series voltage injection of i times its resistance, and a

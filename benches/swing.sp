@@ -1,6 +1,7 @@
 zambra-tank tank swing and device voltages at codes 0 and 15
 
 .include ../ip/zt_regulator.spice
+.include ../ip/zt_bias.spice
 .include ../ip/zt_spiral.spice
 .include ../ip/zt_osc.spice
 .include ../ip/zt_buffer.spice

@@ -1,10 +1,14 @@
 zambra-tank tank capacitance per side and varactor span, core held off
 
 .include ../ip/zt_osc.spice
+.include ../ip/zt_bias.spice
 
 .param code_on=0 control=0.6
 
 * supplies, with the core's bias and tail held off
+vsupply vdd 0 {vdd}
+vreference vref_pin 0 0.6
+rreference vref_pin vref 10k
 vreg_pin vreg_pin 0 0.85
 rreg vreg_pin vreg 1
 ren en 0 1k
@@ -24,7 +28,8 @@ vbias mid 0 0.85
 vdrive_p outp mid dc 0 ac 0.5
 vdrive_n outn mid dc 0 ac 0.5 180
 
-xosc vreg outp outn band0 band1 band2 band3 vctrl en en_core 0 zt_osc
+xbias vdd vreg vref en iref 0 zt_bias
+xosc vreg outp outn band0 band1 band2 band3 vctrl en en_core iref 0 zt_osc
 
 .control
 set num_threads=1

@@ -5,12 +5,15 @@
 * supply
 xregulator vdd vref en_reg_buf vreg vss zt_regulator
 
+* tail reference from vref, on with the regulator
+xbias vdd vreg vref en_reg_buf iref vss zt_bias
+
 * tank inductors, centre tap at vreg
 xspiral_p vreg outp vss zt_spiral
 xspiral_n vreg outn vss zt_spiral
 
 * core, bank and varactors
-xosc vreg outp outn band0_buf band1_buf band2_buf band3_buf vctrl en_reg_buf en_core_buf vss zt_osc
+xosc vreg outp outn band0_buf band1_buf band2_buf band3_buf vctrl en_reg_buf en_core_buf iref vss zt_osc
 
 * clock outputs
 xbuffer_p vdd outp ck_p vss zt_buffer

@@ -20,28 +20,42 @@ xdrive_p drive bias vreg vreg sg13_lv_pmos w=4u l=0.13u ng=2 $ bit 3 has about 1
 xdrive_n drive bias vss vss sg13_lv_nmos w=2u l=0.13u ng=1   $ same
 .ends zt_tank_bias
 
-.subckt zt_osc vreg outp outn band0 band1 band2 band3 vctrl en en_core vss
+.subckt zt_osc vreg outp outn band0 band1 band2 band3 vctrl en en_core iref vss
 
 * enable inverters on vreg, 1.2 V inputs leave their pmos off
 xen_p en_b en vreg vreg sg13_lv_pmos w=0.5u l=0.13u ng=1       $ logic only
 xen_n en_b en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1         $ logic only
-xcore_p core_b en_core vreg vreg sg13_lv_pmos w=2u l=0.13u ng=1   $ drives the dummy gate and the steering inverter
+xcore_p core_b en_core vreg vreg sg13_lv_pmos w=2u l=0.13u ng=1   $ drives the dummy gate, the steering inverter and the charge switch
 xcore_n core_b en_core vss vss sg13_lv_nmos w=1u l=0.13u ng=1     $ same
 
-* reference branch
-xref_switch ref_top en_b vreg vreg sg13_lv_pmos w=20u l=0.13u ng=10   $ 10 mV drop, a weaker switch turns corner spread into tail spread
-xref_res ref_top reference vss rppd w=1u l=19.5u b=0              $ 5.1 kOhm, about 95 uA typical
-xref_diode reference reference vss vss sg13_lv_nmos w=40u l=0.5u ng=10   $ wide, so its low gate voltage leaves the resistor most of vreg
+* reference, one unit of the tail, fed by zt_bias
+xref_diode iref iref vss vss sg13_lv_nmos w=80u l=1u ng=10   $ weak inversion near 0.3 V, so the tail keeps its headroom
 
 * tail filter
-xfilter_res reference tail_gate vss rppd w=1u l=19u b=0          $ 5 kOhm against 1 pF and the tail gate, 13 ns
-xfilter_cap tail_gate vss cap_cmim w=26u l=26u                   $ 1 pF
-xtail_off tail_gate en_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1   $ holds the tail off while en is low
+* 500 kOhm against 40 pF puts the resistor's noise at 0.7 nV/sqrt(Hz) on the tail gate at
+* 1 MHz and takes zt_bias's noise down 40 dB there; every leakage onto tail_gate drops
+* across the resistor, so the switch and the pull-down below are held where they leak nothing
+xfilter_res iref tail_gate vss rhigh w=0.5u l=20.5u b=7          $ 500 kOhm, 7 bends
+xfilter_cap vss tail_gate vss vss sg13_lv_nmos w=320u l=13u ng=32   $ thin oxide in inversion, about 40 pF in 4200 um2
+xtail_off tail_gate en_b vss vss sg13_lv_nmos w=0.5u l=1u ng=1   $ holds the tail off while en is low, long for low leakage
 
-* tail, 16 units of the reference device
-* 1.4 mA typical keeps the pair inside 1.5 V drain to source at ff_cold with
-* full q and still starts with margin at ss_hot with 70% q (the stress and swing rows)
-xtail tail tail_gate vss vss sg13_lv_nmos w=640u l=0.5u ng=160   $ saturated down to 0.1 V
+* charge path: iref alone would charge the filter in about 150 ns, so a copy of four
+* times iref into four reference units holds the filter at the reference's level until en_core
+* the copy runs in operation too, so the open switch sees no voltage and leaks nothing,
+* and en_core steps no load on vreg
+xcopy_sink copy_gate iref vss vss sg13_lv_nmos w=320u l=1u ng=40      $ four units, 0.4 mA
+xcopy_diode copy_gate copy_gate vreg vreg sg13_lv_pmos w=320u l=1u ng=40   $ long for a close copy, wide so the sink keeps 0.25 V of drain at ss_cold
+xcopy_source charge copy_gate vreg vreg sg13_lv_pmos w=320u l=1u ng=40     $ matched to xcopy_diode
+xcharge_diode charge charge vss vss sg13_lv_nmos w=320u l=1u ng=40    $ four units at the reference's density, so charge sits at its level
+* the switch sits at 0.3 to 0.37 V, where a gate at vreg leaves it off at ss_cold, so its
+* gate comes from an inverter of en_core supplied from en itself: 1.2 V in the bias
+* phase, ground in operation and while en is low, and never vdd while the core runs
+xcharge_on_p charge_on en_core en en sg13_lv_pmos w=1u l=0.13u ng=1     $ logic only, its well on en
+xcharge_on_n charge_on en_core vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1   $ logic only
+xcharge_switch charge charge_on tail_gate vss sg13_lv_nmos w=20u l=0.13u ng=4   $ carries no current once charged, 0.85 V of drive settles 40 pF within the bias phase
+
+* tail, 16 units of the reference device, four times the earlier area for its flicker noise
+xtail tail tail_gate vss vss sg13_lv_nmos w=1280u l=1u ng=160   $ saturated down to 0.1 V
 
 * steering between the pair and the dummy branch
 * the steering gate is driven from vreg, like the dummy's, so vdd never reaches the tail branch:
@@ -49,7 +63,7 @@ xtail tail tail_gate vss vss sg13_lv_nmos w=640u l=0.5u ng=160   $ saturated dow
 xsteer_p steer_gate core_b vreg vreg sg13_lv_pmos w=4u l=0.13u ng=2   $ charges the steering gate within 0.3 ns
 xsteer_n steer_gate core_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1     $ same
 xsteer tail steer_gate source vss sg13_lv_nmos w=60u l=0.13u ng=30  $ twice the earlier width, since its gate now sits at vreg, not vdd
-xdummy vreg core_b tail vss sg13_lv_nmos w=20u l=0.13u ng=10     $ keeps the tail drain near its running level
+xdummy vreg core_b tail vss sg13_lv_nmos w=40u l=0.13u ng=20     $ keeps the tail drain near its running level with the tail at 1.4 mA in the bias phase
 
 * cross-coupled pair
 xpair_p outp outn source vss sg13_lv_nmos w=96u l=0.13u ng=48   $ near weak inversion for gm at the small tail current

@@ -217,7 +217,8 @@ class Bench:
             "xregulator vdd vref en vreg 0 zt_regulator",
             "xspiral_p vreg outp 0 zt_spiral",
             "xspiral_n vreg outn 0 zt_spiral",
-            "xosc vreg outp outn band0 band1 band2 band3 vctrl en en_core 0 zt_osc",
+            "xosc vreg outp outn band0 band1 band2 band3 vctrl en en_core iref 0 zt_osc",
+            *bias_lines(self.corner.vdd, supply="vdd"),
             "",
         ]
         lines += self.control_block([
@@ -265,7 +266,8 @@ class Bench:
             "vsense_buffer_n outn buffer_n 0",
             "xspiral_p vreg spiral_p 0 zt_spiral",
             "xspiral_n vreg spiral_n 0 zt_spiral",
-            "xosc vreg cell_p cell_n band0 band1 band2 band3 vctrl en en_core 0 zt_osc",
+            "xosc vreg cell_p cell_n band0 band1 band2 band3 vctrl en en_core iref 0 zt_osc",
+            *bias_lines(self.corner.vdd, supply="vdd"),
             "xbuffer_p vdd buffer_p ck_p 0 zt_buffer",
             "xbuffer_n vdd buffer_n ck_n 0 zt_buffer",
             "xload_p ck_p_load ck_p vdd 0 sg13g2_inv_4",
@@ -333,7 +335,8 @@ class Bench:
             f"bdrive_n drive_n 0 v = {vreg:.6g} - 0.5 * v(amplitude) * sin(2 * pi * {frequency:.6e} * time)",
             "vsense_p drive_p outp 0",
             "vsense_n drive_n outn 0",
-            "xosc vreg outp outn band0 band1 band2 band3 vctrl en en_core 0 zt_osc",
+            "xosc vreg outp outn band0 band1 band2 band3 vctrl en en_core iref 0 zt_osc",
+            *bias_lines(self.corner.vdd),
             "",
         ]
         name = f"core_code{code}"
@@ -365,7 +368,8 @@ class Bench:
             f"vhold_n outn 0 dc {vreg:.6g}",
             f"hsense_p {output}_mid 0 vhold_p {gain_p:g}",
             f"hsense_n {output} {output}_mid vhold_n {gain_n:g}",
-            "xosc vreg outp outn band0 band1 band2 band3 vctrl en en_core 0 zt_osc",
+            "xosc vreg outp outn band0 band1 band2 band3 vctrl en en_core iref 0 zt_osc",
+            *bias_lines(self.corner.vdd),
         ]
 
     # noise at phases of the driven cycle
@@ -433,7 +437,8 @@ class Bench:
         lines += [
             "xspiral_p vreg outp 0 zt_spiral",
             "xspiral_n vreg outn 0 zt_spiral",
-            "xosc vreg outp outn band0 band1 band2 band3 vctrl en en_core 0 zt_osc",
+            "xosc vreg outp outn band0 band1 band2 band3 vctrl en en_core iref 0 zt_osc",
+            *bias_lines(self.corner.vdd),
             "",
             "* core on just after the operating point, then a kick near the settled swing",
             f"ikick outp outn {KICK}",
@@ -502,12 +507,12 @@ class Bench:
         ]
         return self.ripple_run("ripple_vdd", lines, "xtop.", [osc.RIPPLE_OFFSET])[0] / amplitude
 
-    @staticmethod
-    def held_core():
+    def held_core(self):
         return [
             "xspiral_p vreg outp 0 zt_spiral",
             "xspiral_n vreg outn 0 zt_spiral",
-            "xosc vreg outp outn band0 band1 band2 band3 vctrl en en_core 0 zt_osc",
+            "xosc vreg outp outn band0 band1 band2 band3 vctrl en en_core iref 0 zt_osc",
+            *bias_lines(self.corner.vdd),
             "",
             "* core on from the operating point, then a kick near the settled swing",
             f"ikick outp outn {KICK}",
@@ -574,6 +579,23 @@ class Bench:
         frequency = osc.cycle_frequency(time, voltage, TRANSISTOR_START, TRANSISTOR_CYCLES)
         swing = float(np.max(voltage[time >= TRANSISTOR_START]))
         return frequency, swing
+
+
+def bias_lines(vdd, supply=None):
+    """zt_bias feeding zt_osc's iref from vref through its 10 kOhm, as the top level does.
+
+    A deck without a vdd of its own gives zt_bias a quiet supply, so that its runs on vreg
+    count vreg's paths alone; the vdd ripple run takes zt_bias with the top level.
+    """
+    lines = []
+    if supply is None:
+        supply = "bias_vdd"
+        lines.append(f"vbias_supply bias_vdd 0 {vdd:g}")
+    return lines + [
+        f"vbias_reference bias_reference_pin 0 {REFERENCE_VOLTAGE:g}",
+        "rbias_reference bias_reference_pin bias_reference 10k",
+        f"xbias {supply} vreg bias_reference en iref 0 zt_bias",
+    ]
 
 
 def tank_file(code, control):
