@@ -11,12 +11,13 @@ xbias_p plate_p bias vss rhigh w=0.5u l=17u b=0            $ 50 kOhm, 2.5 ns rec
 xbias_n plate_n bias vss rhigh w=0.5u l=17u b=0            $ same
 .ends zt_tank_unit
 
-* off-node bias and switch gate drive, both on vreg
-* switch gates driven from vdd moved the on-resistance, and the frequency, by 5 MHz/V of supply
-.subckt zt_tank_bias band bias drive vreg vss
+* off-node bias on vreg, switch gate drive on the filtered quiet node
+* switch gates driven from vdd moved the on-resistance, and the frequency, by 5 MHz/V of supply,
+* and from vreg by about 100 MHz/V of vreg at 1 MHz
+.subckt zt_tank_bias band bias drive vreg quiet vss
 xpmos bias band vreg vreg sg13_lv_pmos w=2u l=0.13u ng=1     $ charges the off plates through their resistors
 xnmos bias band vss vss sg13_lv_nmos w=4u l=0.13u ng=2       $ sinks sixteen plates within 1 ns when bit 3 turns on
-xdrive_p drive bias vreg vreg sg13_lv_pmos w=4u l=0.13u ng=2 $ bit 3 has about 130 fF of switch and pull-down gates
+xdrive_p drive bias quiet quiet sg13_lv_pmos w=4u l=0.13u ng=2 $ bit 3 has about 130 fF of switch and pull-down gates
 xdrive_n drive bias vss vss sg13_lv_nmos w=2u l=0.13u ng=1   $ same
 .ends zt_tank_bias
 
@@ -57,12 +58,20 @@ xcharge_switch charge charge_on tail_gate vss sg13_lv_nmos w=20u l=0.13u ng=4   
 * tail, 16 units of the reference device, four times the earlier area for its flicker noise
 xtail tail tail_gate vss vss sg13_lv_nmos w=1280u l=1u ng=160   $ saturated down to 0.1 V
 
+* quiet supply for the steering gate and the bank's switch drive
+* a steering gate on vreg moved the tail's drain through the switch's on-resistance, about
+* 1 mA/V of tail current at 1 MHz; leakage of the capacitor drops about 10 mV across the
+* resistor, and the bypass charges the node while the core is off
+xquiet_res vreg quiet vss rhigh w=0.5u l=22u b=2                 $ about 200 kOhm, 2 us with the capacitor
+xquiet_cap vss quiet vss vss sg13_lv_nmos w=100u l=10u ng=10     $ thin oxide, about 10 pF
+xquiet_on quiet steer_gate vreg vreg sg13_lv_pmos w=4u l=0.13u ng=2   $ bypass while steer_gate is low
+
 * steering between the pair and the dummy branch
-* the steering gate is driven from vreg, like the dummy's, so vdd never reaches the tail branch:
-* driven from vdd its drop moved the common source with the supply, 11 MHz over 1.08 to 1.32 V at ss_cold
-xsteer_p steer_gate core_b vreg vreg sg13_lv_pmos w=4u l=0.13u ng=2   $ charges the steering gate within 0.3 ns
+* the steering gate is driven from the quiet node, never vdd: driven from vdd its drop moved
+* the common source with the supply, 11 MHz over 1.08 to 1.32 V at ss_cold
+xsteer_p steer_gate core_b quiet quiet sg13_lv_pmos w=4u l=0.13u ng=2   $ charges the steering gate within 0.3 ns, well on quiet too
 xsteer_n steer_gate core_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1     $ same
-xsteer tail steer_gate source vss sg13_lv_nmos w=60u l=0.13u ng=30  $ twice the earlier width, since its gate now sits at vreg, not vdd
+xsteer tail steer_gate source vss sg13_lv_nmos w=60u l=0.13u ng=30  $ twice the width it had with its gate at vdd
 xdummy vreg core_b tail vss sg13_lv_nmos w=40u l=0.13u ng=20     $ keeps the tail drain near its running level with the tail at 1.4 mA in the bias phase
 
 * cross-coupled pair
@@ -70,10 +79,10 @@ xpair_p outp outn source vss sg13_lv_nmos w=96u l=0.13u ng=48   $ near weak inve
 xpair_n outn outp source vss sg13_lv_nmos w=96u l=0.13u ng=48   $ same
 
 * bank bias
-xbias0 band0 bias0 drive0 vreg vss zt_tank_bias
-xbias1 band1 bias1 drive1 vreg vss zt_tank_bias
-xbias2 band2 bias2 drive2 vreg vss zt_tank_bias
-xbias3 band3 bias3 drive3 vreg vss zt_tank_bias
+xbias0 band0 bias0 drive0 vreg quiet vss zt_tank_bias
+xbias1 band1 bias1 drive1 vreg quiet vss zt_tank_bias
+xbias2 band2 bias2 drive2 vreg quiet vss zt_tank_bias
+xbias3 band3 bias3 drive3 vreg quiet vss zt_tank_bias
 
 * bank, bit k has 2^k units on one gate drive and one bias node
 xunit0 outp outn drive0 bias0 plate_p0 plate_n0 vss zt_tank_unit

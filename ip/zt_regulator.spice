@@ -21,7 +21,7 @@ xr_probe fb fb_gate vss rppd w=1u l=4u $ series point for loop-gain injection, c
 
 * compensation and decoupling
 xcc gate vdd cap_cmim w=35u l=35u $ 1.8 pF dominant pole at the pass gate
-xcdec vreg vss cap_cmim w=60u l=60u $ 5.4 pF; with the tail fed from iref the load is a current source, and 9.6 pF left 49 deg at ff_cold
+xcdec vreg vss cap_cmim w=42u l=42u $ 2.6 pF; the core now loads vreg as a current source, and 9.6 pF left 49 deg at ff_cold
 xcff fb vreg cap_cmim w=16u l=16u $ 0.39 pF across the upper divider, a zero near 15 MHz that keeps ff_cold above 60 deg
 
 * off state
