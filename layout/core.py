@@ -3,7 +3,11 @@ import klayout.db as db
 from drawing import LAYERS, PIN, Drawing
 
 CENTRE = 29.5
-WIDTH = 59.0
+
+# the L = 1 um units of the tail family and the copy pair, two 8 um fingers each
+UNIT = 2.76
+ARRAY_X = -17.5
+BOTTOM = -118.0
 
 
 class Device:
@@ -105,6 +109,33 @@ def unit_row(draw, x, y, labels, length, finger):
     return row
 
 
+def matched_row(draw, kind, y, labels):
+    """Units of the tail family or the copy pair with one dummy unit at each end."""
+    labels = ["dummy"] + labels + ["dummy"]
+    for position in range(len(labels)):
+        mos(draw, kind, ARRAY_X + position * UNIT, y, 1.0, 8.0, 2)
+    return Device(ARRAY_X, y, 1.0, 8.0, 2 * len(labels)), labels
+
+
+def poly_centres(device, first, last):
+    return [sum(device.poly(index)) / 2 for index in range(first, last + 1)]
+
+
+def drain(device, unit):
+    return device.stripe(2 * unit + 1)
+
+
+def tie_dummies(draw, row, labels, side):
+    """Dummy gates strapped on the rail side and joined to their own diffusion."""
+    for unit in (0, len(labels) - 1):
+        bar = gate_strap(draw, row, 2 * unit, 2 * unit + 1, side, poly_centres(row, 2 * unit, 2 * unit + 1))
+        middle = drain(row, unit)
+        if side == "bottom":
+            draw.box("Metal1", middle - 0.08, bar[1] - 0.1, middle + 0.08, row.y)
+        else:
+            draw.box("Metal1", middle - 0.08, row.top, middle + 0.08, bar[0] + 0.1)
+
+
 def runs(labels, nets):
     """Consecutive units whose gates share a net, as (first unit, last unit, net)."""
     found = []
@@ -130,72 +161,99 @@ def draw_core(layout):
         pins[name] = (LAYERS[metal], shape)
 
     # side columns
-    vss_left = (1.2, 1.8)
-    vss_right = (WIDTH - 1.8, WIDTH - 1.2)
-    gate_left = (2.4, 3.0)
-    gate_right = (WIDTH - 3.0, WIDTH - 2.4)
+    vss_left = (ARRAY_X - 3.2, ARRAY_X - 2.6)
+    gate_left = (ARRAY_X - 2.0, ARRAY_X - 1.4)
+    array_right = ARRAY_X + 27 * UNIT + 0.3
+    gate_right = (array_right + 1.4, array_right + 2.0)
+    vss_right = (array_right + 2.6, array_right + 3.2)
 
-    # tail and reference rows, reference units at the centre of the middle row
-    tail_rows = [32.0, 39.0, 46.0]
-    layouts = [
-        ["tail"] * 28,
-        ["tail"] * 12 + ["reference"] * 5 + ["tail"] * 12,
-        ["tail"] * 28,
+    # verticals on Metal3 through the array
+    tail_columns = [ARRAY_X + 3 * UNIT + 1.53, ARRAY_X + 23 * UNIT + 1.53]
+    copy_x = ARRAY_X + 9 * UNIT + 1.53
+    iref_x = ARRAY_X + 13 * UNIT + 1.53
+    charge_x = ARRAY_X + 17 * UNIT + 1.53
+
+    # tail family, reference, copy sink and charge diode about the centre unit
+    array_rows = [-1.0 + 10.8 * index for index in range(5)]
+    ends = ["tail"] * 5
+    plans = [
+        ["tail"] * 25,
+        ends + ["charge"] * 5 + ["copy"] * 5 + ["charge"] * 5 + ends,
+        ends + ["copy"] * 5 + ["reference"] * 5 + ["copy"] * 5 + ends,
+        ends + ["charge"] * 5 + ["copy"] * 5 + ["charge"] * 5 + ends,
+        ["tail"] * 25,
     ]
-    tail_verticals = [(CENTRE - 3.4, CENTRE - 2.6), (CENTRE + 2.6, CENTRE + 3.4)]
-    for y, labels in zip(tail_rows, layouts):
-        pitch = 2 * 0.88
-        x = CENTRE - (len(labels) * pitch + 0.3) / 2
-        row = unit_row(draw, x, y, labels, 0.5, 4.0)
+    drain_levels = {"tail": (0.3, 1.7), "copy": (2.2, 3.4), "charge": (3.9, 5.1), "reference": (3.9, 5.1)}
+    gate_nets = {"tail": "tail_gate", "copy": "iref", "reference": "iref", "charge": "charge", "dummy": "vss"}
+    for y, plan in zip(array_rows, plans):
+        row, labels = matched_row(draw, "nmos", y, plan)
+        last_unit = len(labels) - 1
 
         ptap(draw, row.x, row.right, y - 1.6, y - 0.8)
         draw.box("Metal1", vss_left[0], y - 1.6, vss_right[1], y - 0.8)
         for column in (vss_left, vss_right):
             draw.stack(column[0], y - 1.6, column[1], y - 0.8, "Metal1", "Metal2")
-        for index in range(0, 2 * len(labels) + 1, 2):
+        for index in list(range(0, row.fingers + 1, 2)) + [1, row.fingers - 1]:
             centre = row.stripe(index)
             draw.box("Metal1", centre - 0.08, y - 0.9, centre + 0.08, y)
+        for unit in (0, last_unit):
+            draw.box("Metal1", row.stripe(2 * unit) - 0.08, y - 0.8, row.stripe(2 * unit + 2) + 0.08, y - 0.27)
+        tie_dummies(draw, row, labels, "bottom")
 
-        for position, label in enumerate(labels):
-            centre = row.stripe(2 * position + 1)
+        # drains to their bars
+        for unit, label in enumerate(labels):
+            if label != "dummy":
+                low, high = drain_levels[label]
+                stripe_via(draw, drain(row, unit), y + low + 0.05, y + high - 0.05)
+        for first, last, label in runs(labels, {name: name for name in gate_nets}):
+            if label == "dummy":
+                continue
+            low, high = drain_levels[label]
             if label == "tail":
-                stripe_via(draw, centre, y + 0.35, y + 1.85)
-            else:
-                stripe_via(draw, centre, y + 2.25, y + 3.75)
-        draw.box("Metal2", row.stripe(1) - 0.25, y + 0.3, row.stripe(2 * len(labels) - 1) + 0.25, y + 1.9)
+                first, last = 1, last_unit - 1
+            elif label in ("copy", "charge"):
+                first, last = 6, last_unit - 6
+            draw.box("Metal2", drain(row, first) - 0.25, y + low, drain(row, last) + 0.25, y + high)
 
-        for first, last, net in runs(labels, {"tail": "tail_gate", "reference": "reference"}):
-            contacts = [row.stripe(2 * unit + 1) for unit in range(first, last + 1)]
-            extend_left = row.poly(0)[0] - gate_left[0] if first == 0 else 0.0
-            extend_right = gate_right[1] - row.poly(row.fingers - 1)[1] if last == len(labels) - 1 else 0.0
-            bar = gate_strap(draw, row, 2 * first, 2 * last + 1, "top", contacts, extend_left, extend_right)
-            if net == "reference":
-                left = row.stripe(2 * first + 1) - 0.25
-                right = row.stripe(2 * last + 1) + 0.25
-                draw.box("Metal2", left, y + 2.2, right, bar[1])
-                draw.cuts("Via1", left + 0.1, bar[0] + 0.1, right - 0.1, bar[1] - 0.1, 0.19, 0.48)
-                draw.stack(CENTRE - 0.4, y + 2.3, CENTRE + 0.4, bar[1] - 0.05, "Metal2", "Metal3")
-                draw.label("Metal2", "reference", (left + right) / 2, y + 3.0)
-            if first == 0:
+        # gates, with the diode units tied to their drain bar
+        for first, last, net in runs(labels, gate_nets):
+            if net == "vss":
+                continue
+            extend_left = row.poly(2)[0] - gate_left[0] if first == 1 else 0.0
+            extend_right = gate_right[1] - row.poly(2 * last + 1)[1] if last == last_unit - 1 else 0.0
+            bar = gate_strap(draw, row, 2 * first, 2 * last + 1, "top", poly_centres(row, 2 * first, 2 * last + 1),
+                             extend_left, extend_right)
+            if first == 1:
                 draw.stack(gate_left[0], bar[0], gate_left[1], bar[1], "Metal1", "Metal2")
-            if last == len(labels) - 1:
+            if last == last_unit - 1:
                 draw.stack(gate_right[0], bar[0], gate_right[1], bar[1], "Metal1", "Metal2")
-            if net == "tail_gate" and y == tail_rows[0]:
+            if net == "tail_gate" and y == array_rows[0]:
                 draw.label("Metal1", "tail_gate", CENTRE, (bar[0] + bar[1]) / 2)
+            if net == "iref" and "reference" not in labels:
+                draw.stack(iref_x - 0.4, bar[0], iref_x + 0.4, bar[1], "Metal1", "Metal3")
+        for first, last, label in runs(labels, {name: name for name in gate_nets}):
+            if label in ("charge", "reference"):
+                left, right = drain(row, first) - 0.25, drain(row, last) + 0.25
+                top = row.top + 0.75
+                draw.box("Metal2", left, y + 3.9, right, top)
+                draw.cuts("Via1", left + 0.1, top - 0.38, right - 0.1, top - 0.1, 0.19, 0.48)
 
-        for left, right in tail_verticals:
-            draw.stack(left, y + 0.4, right, y + 1.8, "Metal2", "Metal3")
+        # bars onto the verticals
+        for x in tail_columns:
+            draw.stack(x - 0.8, y + 0.4, x + 0.8, y + 1.6, "Metal2", "Metal3")
+        if "copy" in labels:
+            draw.stack(copy_x - 0.4, y + 2.3, copy_x + 0.4, y + 3.3, "Metal2", "Metal3")
+        if "charge" in labels:
+            draw.stack(charge_x - 0.4, y + 4.0, charge_x + 0.4, y + 5.0, "Metal2", "Metal3")
+        if "reference" in labels:
+            draw.stack(iref_x - 0.4, y + 4.0, iref_x + 0.4, y + 5.0, "Metal2", "Metal3")
 
-    # tail_gate and vss columns at the row ends
-    row_top = tail_rows[-1] + 4.75
-    draw.box("Metal2", gate_left[0], 29.2, gate_left[1], row_top)
-    draw.box("Metal2", gate_right[0], 5.5, gate_right[1], row_top)
-    draw.box("Metal2", vss_left[0], 0.0, vss_left[1], 52.2)
-    draw.box("Metal2", vss_right[0], 2.0, vss_right[1], 52.2)
+    for x in tail_columns:
+        draw.box("Metal3", x - 0.8, array_rows[0] + 0.4, x + 0.8, array_rows[-1] + 1.6)
 
     # steering row, dummy branch on its right
     steer_y = 53.0
-    labels = ["steer"] * 15 + ["dummy"] * 5
+    labels = ["steer"] * 15 + ["dummy"] * 10
     steer = unit_row(draw, CENTRE - 7.8, steer_y, labels, 0.13, 2.0)
     ptap(draw, steer.x, steer.right, steer_y - 1.6, steer_y - 0.8)
     draw.box("Metal1", vss_left[0], steer_y - 1.6, vss_right[1], steer_y - 0.8)
@@ -208,9 +266,11 @@ def draw_core(layout):
     for position in range(len(labels)):
         stripe_via(draw, steer.stripe(2 * position + 1), steer_y + 1.15, steer_y + 1.85)
     source_bar = draw.box("Metal2", steer.stripe(1) - 0.2, steer_y + 1.1, steer.stripe(29) + 0.2, steer_y + 1.9)
-    vreg_bar = draw.box("Metal2", steer.stripe(31) - 0.2, steer_y + 1.1, steer.stripe(39) + 0.2, steer_y + 1.9)
-    for left, right in tail_verticals:
-        draw.box("Metal3", left, tail_rows[0] + 0.4, right, steer_y + 0.8)
+    vreg_bar = draw.box("Metal2", steer.stripe(31) - 0.2, steer_y + 1.1, steer.stripe(49) + 0.2, steer_y + 1.9)
+    for offset in (-3.0, 3.0):
+        left, right = CENTRE + offset - 0.6, CENTRE + offset + 0.6
+        draw.stack(left, array_rows[-1] + 0.4, right, array_rows[-1] + 1.6, "Metal2", "Metal3")
+        draw.box("Metal3", left, array_rows[-1] + 0.4, right, steer_y + 0.8)
         draw.stack(left, steer_y + 0.1, right, steer_y + 0.8, "Metal2", "Metal3")
     steer_bars = {}
     for first, last, net in runs(labels, {"steer": "steer_gate", "dummy": "core_b"}):
@@ -277,18 +337,17 @@ def draw_core(layout):
         draw.box("Metal3", left, source_bar.bottom, right, source.top)
         draw.stack(left, source.bottom, right, source.top, "Metal2", "Metal3")
 
-    # enable and steering inverters, reference switch and tail_off
-    rail_vss = (2.0, 2.8)
-    rail_vreg = (10.5, 11.3)
-    n_top = 6.0
-    p_bottom = 8.0
-    ptap(draw, 35.0, 51.0, *rail_vss)
+    # enable and steering inverters, charge switch and tail_off
+    rail_vss = (-13.5, -12.7)
+    rail_vreg = (-5.0, -4.2)
+    n_top = -9.5
+    p_bottom = -7.5
+    ptap(draw, 24.4, 47.0, *rail_vss)
     draw.box("Metal1", vss_left[0], rail_vss[0], vss_right[1], rail_vss[1])
     for column in (vss_left, vss_right):
         draw.stack(column[0], rail_vss[0], column[1], rail_vss[1], "Metal1", "Metal2")
-    ntap(draw, 35.0, 51.0, *rail_vreg)
-    draw.box("Metal1", 35.0, rail_vreg[0], 54.0, rail_vreg[1])
-    draw.box("NWell", 34.6, p_bottom - 0.31, 51.4, rail_vreg[1] + 0.3)
+    ntap(draw, 34.9, 43.8, *rail_vreg)
+    draw.box("NWell", 34.6, p_bottom - 0.31, 44.1, rail_vreg[1] + 0.3)
 
     def inverter(x, n_width, p_width, p_fingers):
         n = mos(draw, "nmos", x, n_top - n_width, 0.13, n_width, 1)
@@ -313,99 +372,167 @@ def draw_core(layout):
     core_n, core_p, core_drain, _, core_p_bar = inverter(38.5, 1.0, 2.0, 1)
     en_n, en_p, en_drain, en_n_bar, _ = inverter(41.5, 0.5, 0.5, 1)
 
-    for device, drain, top_end in ((steer_n, steer_drain, 12.2), (core_n, core_drain, 12.2), (en_n, en_drain, p_bottom + 0.8)):
-        draw.box("Metal2", drain - 0.15, device.y, drain + 0.15, top_end)
+    for device, drain_x, top_end in ((steer_n, steer_drain, rail_vreg[1] + 0.9), (core_n, core_drain, rail_vreg[1] + 0.9),
+                                     (en_n, en_drain, p_bottom + 0.8)):
+        draw.box("Metal2", drain_x - 0.15, device.y, drain_x + 0.15, top_end)
 
     # steer_gate and core_b rise to the steering row on Metal3
-    for drain, bar, name in ((steer_drain, steer_bars["steer_gate"], "steer_gate"),
-                             (core_drain, steer_bars["core_b"], "core_b")):
-        draw.stack(drain - 0.25, 11.7, drain + 0.25, 12.2, "Metal2", "Metal3")
-        draw.box("Metal3", drain - 0.25, 11.7, drain + 0.25, bar[1])
-        draw.stack(drain - 0.25, bar[0], drain + 0.25, bar[1], "Metal1", "Metal3")
-        draw.label("Metal3", name, drain, 30.0)
+    for drain_x, bar, name in ((steer_drain, steer_bars["steer_gate"], "steer_gate"),
+                               (core_drain, steer_bars["core_b"], "core_b")):
+        draw.stack(drain_x - 0.25, rail_vreg[1] + 0.4, drain_x + 0.25, rail_vreg[1] + 0.9, "Metal2", "Metal3")
+        draw.box("Metal3", drain_x - 0.25, rail_vreg[1] + 0.4, drain_x + 0.25, bar[1])
+        draw.stack(drain_x - 0.25, bar[0], drain_x + 0.25, bar[1], "Metal1", "Metal3")
+        draw.label("Metal3", name, drain_x, rail_vreg[1] + 1.5)
 
     # core_b into the steering inverter
     draw.box("Metal1", steer_n.poly(0)[0], steer_n_bar[0], 37.8, steer_n_bar[1])
     draw.stack(37.3, steer_n_bar[0], 37.8, steer_n_bar[1], "Metal1", "Metal2")
     draw.box("Metal2", 37.3, n_top + 0.3, core_drain + 0.15, n_top + 0.7)
 
-    # en_core from the bottom edge on Metal3
+    # en_core and en come up from the bottom edge on Metal3 and cross over on Metal2
+    en_track = (-15.3, -14.9)
+    en_core_track = (-14.6, -14.2)
     draw.box("Metal1", 37.9, core_p_bar[0], core_p.poly(0)[1], core_p_bar[1])
     draw.stack(37.9, core_p_bar[0], 38.4, core_p_bar[1], "Metal1", "Metal3")
-    draw.box("Metal3", 37.9, 0.0, 38.4, core_p_bar[1])
-    pin("en_core", "Metal3", 37.9, 0.0, 38.4, 0.8)
+    draw.box("Metal3", 37.9, BOTTOM, 38.4, core_p_bar[1])
+    draw.stack(37.9, en_core_track[0], 38.4, en_core_track[1], "Metal2", "Metal3")
+    draw.box("Metal2", 25.55, en_core_track[0], 38.4, en_core_track[1])
+    pin("en_core", "Metal3", 37.9, BOTTOM, 38.4, BOTTOM + 0.8)
 
-    # en from the bottom edge on Metal2
     draw.box("Metal1", 40.7, en_n_bar[0], en_n.poly(0)[1], en_n_bar[1])
     draw.stack(40.7, en_n_bar[0], 41.1, en_n_bar[1], "Metal1", "Metal2")
-    draw.box("Metal2", 40.7, 0.0, 41.1, en_n_bar[1])
-    pin("en", "Metal2", 40.7, 0.0, 41.1, 0.8)
+    draw.box("Metal2", 40.7, en_track[0], 41.1, en_n_bar[1])
+    draw.box("Metal3", 42.0, BOTTOM, 42.4, en_track[1])
+    draw.stack(42.0, en_track[0], 42.4, en_track[1], "Metal2", "Metal3")
+    draw.box("Metal2", 24.8, en_track[0], 42.4, en_track[1])
+    pin("en", "Metal3", 42.0, BOTTOM, 42.4, BOTTOM + 0.8)
 
-    switch = mos(draw, "pmos", 44.5, p_bottom, 0.13, 2.0, 10)
-    tail_off = mos(draw, "nmos", 45.0, n_top - 0.5, 0.13, 0.5, 1)
-    for index in range(0, 11, 2):
-        centre = switch.stripe(index)
-        draw.box("Metal1", centre - 0.08, switch.top, centre + 0.08, rail_vreg[0])
-    for index in range(1, 10, 2):
-        stripe_via(draw, switch.stripe(index), p_bottom + 0.3, p_bottom + 1.7)
-    draw.box("Metal2", switch.stripe(1) - 0.2, p_bottom + 0.25, 50.9, p_bottom + 1.75)
+    # charge_on inverter, supplied from en in an n-well of its own
+    charge_n, charge_p, charge_drain, charge_n_bar, _ = inverter(26.5, 0.5, 1.0, 1)
+    ntap(draw, 24.8, 28.2, *rail_vreg)
+    draw.box("NWell", 24.4, p_bottom - 0.31, 28.6, rail_vreg[1] + 0.3)
+    draw.stack(24.8, rail_vreg[0], 25.2, rail_vreg[1], "Metal1", "Metal2")
+    draw.box("Metal2", 24.8, en_track[0], 25.2, rail_vreg[1])
+    draw.box("Metal2", 25.55, en_core_track[0], 26.05, charge_n_bar[1])
+    draw.stack(25.55, charge_n_bar[0], 26.05, charge_n_bar[1], "Metal1", "Metal2")
+    draw.box("Metal1", 25.55, charge_n_bar[0], charge_n.poly(0)[1], charge_n_bar[1])
+
+    # charge switch between charge and tail_gate
+    switch = mos(draw, "nmos", 31.8, -11.9, 0.13, 5.0, 4)
+    for index in (1, 3):
+        stripe_via(draw, switch.stripe(index), switch.y + 0.15, switch.y + 1.05)
+    draw.box("Metal2", charge_x - 0.4, switch.y + 0.1, switch.stripe(3) + 0.25, switch.y + 1.1)
+    draw.stack(charge_x - 0.4, switch.y + 0.1, charge_x + 0.4, switch.y + 1.1, "Metal2", "Metal3")
+    for index in (0, 2, 4):
+        stripe_via(draw, switch.stripe(index), switch.y + 3.65, switch.y + 4.55)
+    draw.box("Metal2", switch.stripe(0) - 0.25, switch.y + 3.6, switch.stripe(4) + 0.25, switch.y + 4.6)
+    draw.stack(33.0, switch.y + 3.6, 33.8, switch.y + 4.6, "Metal2", "Metal4")
+    draw.box("Metal4", gate_left[0], switch.y + 3.6, 33.8, switch.y + 4.6)
+    draw.stack(gate_left[0], switch.y + 3.6, gate_left[1], switch.y + 4.6, "Metal2", "Metal4")
+    switch_bar = gate_strap(draw, switch, 0, 3, "top", [switch.stripe(index) for index in (1, 2, 3)])
+    draw.box("Metal2", charge_drain - 0.15, charge_n.y, charge_drain + 0.15, switch_bar[1])
+    draw.box("Metal2", charge_drain - 0.15, switch_bar[0], switch.poly(0)[0] + 0.46, switch_bar[1])
+    draw.stack(switch.poly(0)[0], switch_bar[0], switch.poly(0)[0] + 0.46, switch_bar[1], "Metal1", "Metal2")
+    draw.label("Metal2", "charge_on", 30.0, (switch_bar[0] + switch_bar[1]) / 2)
+
+    # tail_off, gate on en_b
+    tail_off = mos(draw, "nmos", 45.0, n_top - 0.5, 1.0, 0.5, 1)
     draw.box("Metal1", tail_off.stripe(0) - 0.08, rail_vss[1], tail_off.stripe(0) + 0.08, tail_off.y)
-    switch_bar = gate_strap(draw, switch, 0, 9, "bottom", [switch.stripe(index) for index in range(1, 10, 2)])
-    off_bar = gate_strap(draw, tail_off, 0, 0, "top", [tail_off.poly(0)[0] + 0.065])
-    join = tail_off.poly(0)[0] + 0.065
-    draw.box("Metal1", join - 0.13, off_bar[0], join + 0.13, switch_bar[1])
-
-    # en_b to the switch and tail_off gates
+    join = sum(tail_off.poly(0)) / 2
+    gate_strap(draw, tail_off, 0, 0, "top", [join])
     draw.stack(join - 0.25, n_top + 0.3, join + 0.25, n_top + 0.7, "Metal1", "Metal2")
     draw.box("Metal2", en_drain - 0.15, n_top + 0.3, join + 0.25, n_top + 0.7)
     draw.label("Metal2", "en_b", 43.5, n_top + 0.5)
-
-    # tail_off drain to tail_gate
     stripe_via(draw, tail_off.stripe(1), tail_off.y, tail_off.top)
     draw.box("Metal2", tail_off.stripe(1) - 0.15, tail_off.y, gate_right[1], tail_off.top)
 
-    # reference and filter resistors, reference ends joined on the left
-    resistors = []
-    for length, centre in ((19.5, 20.0), (19.0, 23.5)):
-        index = draw.pcell("rppd", w="1u", l="%gu" % length, b="0")
-        draw.place(index, 33.0, centre + 0.5, 270)
-        resistors.append((33.0 - 0.28, 33.0 + length + 0.28, centre))
-    draw.box("Metal1", 32.4, 19.55, 32.87, 23.95)
-    draw.stack(32.2, 21.3, 32.87, 22.2, "Metal1", "Metal3")
-    draw.box("Metal3", CENTRE - 0.4, 21.3, 32.87, 22.2)
-    draw.box("Metal3", CENTRE - 0.4, 21.3, CENTRE + 0.4, tail_rows[1] + 4.7)
+    # copy pair, interleaved ABBA and BAAB, gates on copy_gate
+    upper_y = -25.6
+    lower_y = -35.6
+    for y, unit, side in ((upper_y, ["diode", "source", "source", "diode"], "bottom"),
+                          (lower_y, ["source", "diode", "diode", "source"], "top")):
+        row, labels = matched_row(draw, "pmos", y, unit * 5)
+        last_unit = len(labels) - 1
+        rail = (y + 8.8, y + 9.6) if side == "bottom" else (y - 1.6, y - 0.8)
+        levels = {"diode": (0.4, 1.6), "source": (2.1, 3.3)} if side == "bottom" else \
+            {"diode": (6.4, 7.6), "source": (4.7, 5.9)}
+        ntap(draw, row.x, 43.8, *rail)
+        draw.stack(43.0, rail[0], 43.8, rail[1], "Metal1", "Metal4")
+        for index in list(range(0, row.fingers + 1, 2)) + [1, row.fingers - 1]:
+            centre = row.stripe(index)
+            if side == "bottom":
+                draw.box("Metal1", centre - 0.08, row.top, centre + 0.08, rail[0] + 0.1)
+            else:
+                draw.box("Metal1", centre - 0.08, rail[1] - 0.1, centre + 0.08, row.y)
+        tie_dummies(draw, row, labels, side)
+        for position, label in enumerate(labels):
+            if label != "dummy":
+                low, high = levels[label]
+                stripe_via(draw, drain(row, position), y + low + 0.05, y + high - 0.05)
+        for low, high in levels.values():
+            draw.box("Metal2", drain(row, 1) - 0.25, y + low, drain(row, last_unit - 1) + 0.25, y + high)
+        bar = gate_strap(draw, row, 2, 2 * last_unit - 1, side, poly_centres(row, 2, 2 * last_unit - 1))
+        draw.stack(copy_x - 0.4, bar[0], copy_x + 0.4, bar[1], "Metal1", "Metal3")
+        low, high = levels["diode"]
+        draw.stack(copy_x - 0.4, y + low + 0.1, copy_x + 0.4, y + high - 0.1, "Metal2", "Metal3")
+        low, high = levels["source"]
+        draw.stack(charge_x - 0.4, y + low + 0.1, charge_x + 0.4, y + high - 0.1, "Metal2", "Metal3")
+    draw.box("NWell", ARRAY_X - 0.6, lower_y - 1.9, 44.1, upper_y + 9.9)
+    draw.box("Metal3", copy_x - 0.4, lower_y + 6.5, copy_x + 0.4, array_rows[3] + 3.3)
+    draw.box("Metal3", charge_x - 0.4, lower_y + 4.8, charge_x + 0.4, array_rows[3] + 5.0)
+    draw.label("Metal3", "copy_gate", copy_x, array_rows[0] + 5.0)
+    draw.label("Metal3", "charge", charge_x, array_rows[0] + 5.0)
 
-    # ref_top to the switch drains, tail_gate to the right column
-    ref_end = resistors[0][1]
-    draw.stack(ref_end - 0.25, 19.55, ref_end + 0.2, 20.45, "Metal1", "Metal2")
-    draw.box("Metal2", 50.3, 19.55, ref_end + 0.2, 20.45)
-    draw.box("Metal2", 50.3, p_bottom + 0.25, 50.9, 20.45)
-    filter_end = resistors[1][1]
-    draw.stack(filter_end - 0.25, 23.05, filter_end + 0.2, 23.95, "Metal1", "Metal2")
-    draw.box("Metal2", filter_end - 0.25, 23.05, gate_right[1], 23.95)
+    # filter capacitor, 32 fingers of 10 um by 13 um, drain and source on one spine
+    spine = 2.0
+    cap_rows = [-49.0 - 12.8 * index for index in range(6)]
+    for y, fingers in zip(cap_rows, [6, 6, 6, 6, 6, 2]):
+        cap = mos(draw, "nmos", ARRAY_X, y, 13.0, 10.0, fingers)
+        ptap(draw, cap.x, cap.right, y - 1.6, y - 0.8)
+        draw.box("Metal1", vss_left[0], y - 1.6, cap.right, y - 0.8)
+        draw.stack(vss_left[0], y - 1.6, vss_left[1], y - 0.8, "Metal1", "Metal2")
+        contacts = [cap.poly(index)[0] + 0.5 + step for index in range(fingers) for step in range(13)]
+        extend_right = 11.89 - cap.poly(fingers - 1)[1] if fingers == 2 else 0.0
+        cap_bar = gate_strap(draw, cap, 0, fingers - 1, "top", contacts, cap.poly(0)[0] - gate_left[0], extend_right)
+        draw.stack(gate_left[0], cap_bar[0], gate_left[1], cap_bar[1], "Metal1", "Metal2")
+        for index in range(fingers + 1):
+            stripe_via(draw, cap.stripe(index), y + 4.5, y + 5.5)
+        draw.box("Metal2", cap.stripe(0) - 0.25, y + 4.4, cap.stripe(fingers) + 0.25, y + 5.6)
+        draw.stack(spine - 0.4, y + 4.5, spine + 0.4, y + 5.5, "Metal2", "Metal3")
 
-    # vreg on Metal4 to the rail, the dummy drains and the bottom edge
-    draw.stack(53.2, rail_vreg[0], 54.0, rail_vreg[1], "Metal1", "Metal4")
-    draw.box("Metal4", 40.3, rail_vreg[0], 54.0, rail_vreg[1])
+    # filter resistor beside the last capacitor row, tail_gate above and iref below
+    resistor_y = cap_rows[-1] + 8.5
+    draw.place(draw.pcell("rhigh", w="0.5u", l="20.5u", b="7"), 12.0, resistor_y, 270)
+    draw.box("Metal1", 11.55, resistor_y - 0.48, 11.89, cap_bar[1])
+    draw.box("Metal1", 10.5, resistor_y - 5.24, 11.81, resistor_y - 4.78)
+    draw.stack(10.5, resistor_y - 5.5, 11.3, resistor_y - 4.52, "Metal1", "Metal3")
+    draw.box("Metal3", 10.5, resistor_y - 5.5, iref_x + 0.4, resistor_y - 4.52)
+    draw.box("Metal3", iref_x - 0.4, BOTTOM, iref_x + 0.4, array_rows[3] + 8.75)
+    pin("iref", "Metal3", iref_x - 0.4, BOTTOM, iref_x + 0.4, BOTTOM + 0.8)
+
+    # the spine reaches vss through one via stack, with vreg on the line below it
+    vss_line = (-116.2, -115.4)
+    vreg_line = (-117.4, -116.6)
+    draw.box("Metal3", spine - 0.4, vreg_line[0], spine + 0.4, cap_rows[0] + 5.5)
+    draw.box("Metal4", vss_left[0], vss_line[0], spine + 0.8, vss_line[1])
+    draw.stack(vss_left[0], vss_line[0], vss_left[1], vss_line[1], "Metal2", "Metal4")
+    draw.box("Metal4", spine - 0.8, vreg_line[0], 43.8, vreg_line[1])
+    draw.stack(spine - 0.4, vss_line[0], spine + 0.4, vss_line[1], "Metal3", "Metal4")
+
+    # tail_gate and vss columns
+    draw.box("Metal2", gate_left[0], cap_bar[0], gate_left[1], array_rows[-1] + 8.75)
+    draw.box("Metal2", gate_right[0], tail_off.y, gate_right[1], array_rows[-1] + 8.75)
+    draw.box("Metal2", vss_left[0], BOTTOM, vss_left[1], steer_y - 0.8)
+    draw.box("Metal2", vss_right[0], rail_vss[0], vss_right[1], steer_y - 0.8)
+    pin("vss", "Metal2", vss_left[0], BOTTOM, vss_left[1], BOTTOM + 0.8)
+
+    # vreg on Metal4, up to the dummy drains and down to the copy pair and the bottom edge
+    draw.stack(40.3, rail_vreg[0], 41.1, rail_vreg[1], "Metal1", "Metal4")
     draw.box("Metal4", 40.3, rail_vreg[0], 41.1, vreg_bar.top)
     draw.stack(40.3, vreg_bar.bottom, 41.1, vreg_bar.top, "Metal2", "Metal4")
-    draw.box("Metal4", 53.2, 0.0, 54.0, rail_vreg[1])
-    draw.stack(53.2, 0.0, 54.0, 0.8, "Metal3", "Metal4")
-    pin("vreg", "Metal3", 53.2, 0.0, 54.0, 0.8)
+    draw.stack(43.0, rail_vreg[0], 43.8, rail_vreg[1], "Metal1", "Metal4")
+    draw.box("Metal4", 43.0, BOTTOM, 43.8, rail_vreg[1])
+    draw.stack(43.0, BOTTOM, 43.8, BOTTOM + 0.8, "Metal3", "Metal4")
+    pin("vreg", "Metal3", 43.0, BOTTOM, 43.8, BOTTOM + 0.8)
 
-    # filter capacitor, top plate on tail_gate, bottom plate on vss
-    cap = draw.pcell("cmim", w="26u", l="26u")
-    draw.place(cap, 3.0, 2.0)
-    draw.box("TopMetal1", 2.2, 26.0, 5.2, 31.0)
-    draw.box("Metal5", 2.2, 29.2, 5.2, 30.8)
-    draw.cuts("TopVia1", 2.62, 29.62, 4.78, 30.38, 0.42, 0.84)
-    draw.stack(gate_left[0] - 0.1, 29.2, gate_left[1] + 0.1, 30.8, "Metal2", "Metal5")
-    draw.box("Metal5", vss_left[0], 4.0, 3.0, 8.0)
-    draw.stack(vss_left[0], 4.0, vss_left[1] + 0.2, 8.0, "Metal2", "Metal5")
-    pin("vss", "Metal2", vss_left[0], 0.0, vss_left[1], 0.8)
-
-    # lower left corner to the origin
-    shift = db.DTrans(db.DVector(-cell.dbbox().left, -cell.dbbox().bottom))
-    cell.transform(shift)
-    pins = {name: (layer, shape.transformed(shift)) for name, (layer, shape) in pins.items()}
     return cell, pins

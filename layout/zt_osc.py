@@ -5,7 +5,7 @@ import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from bank import draw_bank  # noqa: E402
-from core import draw_core  # noqa: E402
+from core import CENTRE, draw_core  # noqa: E402
 from drawing import Drawing  # noqa: E402
 
 
@@ -98,7 +98,7 @@ def draw_osc(layout):
     core, core_pins = draw_core(layout)
     bank, bank_pins = draw_bank(layout)
     varactor, varactor_pins = draw_varactor(layout)
-    core_at = place(top, core, -core.dbbox().center().x, 0.0)
+    core_at = place(top, core, -CENTRE, 0.0)
     bank_at = place(top, bank, -bank.dbbox().center().x, 83.3 - bank.dbbox().bottom)
     lift = 83.3 + bank.dbbox().height() + 5.0 - varactor.dbbox().bottom
     varactor_at = place(top, varactor, 0.0, lift)
@@ -116,7 +116,8 @@ def draw_osc(layout):
         port(draw, name, "TopMetal2", db.DBox(min(outer, inner), height - 2.0, max(outer, inner), height))
 
     # bank controls and supplies, down the right-hand side of the core
-    bottom = -8.0
+    floor = core.dbbox().bottom
+    bottom = floor - 8.0
     for index, name in enumerate(["band0", "band1", "band2", "band3", "vreg", "vss"]):
         pin = bank_at(name, bank_pins)
         track = 82.0 - 1.5 * index
@@ -126,41 +127,41 @@ def draw_osc(layout):
         stack(draw, x, track, "Metal2", "Metal3", 1, 1)
         draw.box("Metal3", x, track - 0.25, column, track + 0.25)
         stack(draw, column, track, "Metal2", "Metal3", 1, 1)
-        end = -6.5 if name == "vss" else bottom
+        end = floor - 6.5 if name == "vss" else bottom
         draw.box("Metal2", column - 0.25, end, column + 0.25, track)
         if name.startswith("band"):
             port(draw, name, "Metal2", db.DBox(column - 0.25, bottom, column + 0.25, bottom + 1.0))
 
     # vreg: the core's pin joins the bank's feed under the core
     pin = core_at("vreg", core_pins)
-    draw.box("Metal3", pin.left, -3.0, pin.right, pin.bottom)
-    draw.box("Metal3", pin.left, -3.0, 36.75, -2.2)
-    stack(draw, 36.5, -2.6, "Metal2", "Metal3", 1, 1)
+    draw.box("Metal3", pin.left, floor - 3.0, pin.right, pin.bottom)
+    draw.box("Metal3", pin.left, floor - 3.0, 36.75, floor - 2.2)
+    stack(draw, 36.5, floor - 2.6, "Metal2", "Metal3", 1, 1)
     port(draw, "vreg", "Metal2", db.DBox(36.25, bottom, 36.75, bottom + 1.0))
 
     # vss strap on Metal4 under the core, fed from the left-hand corridor
-    draw.box("Metal4", -58.0, -6.5, 35.25, -4.5)
-    stack(draw, 35.0, -5.5, "Metal2", "Metal4", 2, 2)
+    draw.box("Metal4", -58.0, floor - 6.5, 35.25, floor - 4.5)
+    stack(draw, 35.0, floor - 5.5, "Metal2", "Metal4", 2, 2)
     pin = core_at("vss", core_pins)
-    draw.box("Metal2", pin.left, -6.5, pin.right, pin.bottom)
-    stack(draw, pin.center().x, -5.5, "Metal2", "Metal4", 2, 2)
+    draw.box("Metal2", pin.left, floor - 6.5, pin.right, pin.bottom)
+    stack(draw, pin.center().x, floor - 5.5, "Metal2", "Metal4", 2, 2)
     rail = varactor_at("vss", varactor_pins)
-    draw.box("Metal3", -57.0, -6.5, -55.0, rail.top - 1.0)
-    stack(draw, -56.0, -5.5, "Metal3", "Metal4", 2, 2)
+    draw.box("Metal3", -57.0, floor - 6.5, -55.0, rail.top - 1.0)
+    stack(draw, -56.0, floor - 5.5, "Metal3", "Metal4", 2, 2)
     draw.box("Metal3", -57.0, rail.bottom + 0.3, rail.left + 1.0, rail.top - 0.3)
     stack(draw, rail.left + 1.0, rail.center().y, "Metal1", "Metal3", 2, 2)
-    port(draw, "vss", "Metal4", db.DBox(-58.0, -6.5, -56.0, -4.5))
+    port(draw, "vss", "Metal4", db.DBox(-58.0, floor - 6.5, -56.0, floor - 4.5))
 
     # well control down the right-hand corridor
     pin = varactor_at("vctrl", varactor_pins)
     draw.box("Metal3", pin.left, bottom, pin.right, pin.top)
     port(draw, "vctrl", "Metal3", db.DBox(pin.left, bottom, pin.right, bottom + 1.0))
 
-    # core enables straight down
-    for name, metal in (("en", "Metal2"), ("en_core", "Metal3")):
+    # core enables and the reference current straight down
+    for name in ("en", "en_core", "iref"):
         pin = core_at(name, core_pins)
-        draw.box(metal, pin.left, bottom, pin.right, pin.bottom)
-        port(draw, name, metal, db.DBox(pin.left, bottom, pin.right, bottom + 1.0))
+        draw.box("Metal3", pin.left, bottom, pin.right, pin.bottom)
+        port(draw, name, "Metal3", db.DBox(pin.left, bottom, pin.right, bottom + 1.0))
 
     # one flat cell, because the extraction names nets only from the top cell's labels
     top.flatten(-1, True)
