@@ -21,8 +21,8 @@ xr_probe fb fb_gate vss rppd w=1u l=4u $ series point for loop-gain injection, c
 
 * compensation and decoupling
 xcc gate vdd cap_cmim w=35u l=35u $ 1.8 pF dominant pole at the pass gate
-xcdec vreg vss cap_cmim w=42u l=42u $ 2.6 pF; the core now loads vreg as a current source, and 9.6 pF left 49 deg at ff_cold
-xcff fb vreg cap_cmim w=16u l=16u $ 0.39 pF across the upper divider, a zero near 15 MHz that keeps ff_cold above 60 deg
+xcdec vreg vss cap_cmim w=42u l=42u $ 2.6 pF, because the core now loads vreg as a current source and 9.6 pF left 49 deg at ff_cold
+xcff fb vreg cap_cmim w=16u l=16u $ 0.39 pF across the upper divider, a zero near 15 MHz for the margin at ff_cold
 
 * off state
 xoff gate en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ holds the pass gate at vdd while en is low
