@@ -1,4 +1,5 @@
 import math
+import re
 
 import numpy as np
 import pytest
@@ -243,6 +244,25 @@ def test_held_top_level_drops_the_regulator_and_prescaler_only():
     assert "prescaler_rst" not in text and "xwire_div" not in text
     assert "zt_osc" in text and "zt_buffer" in text and "sg13g2_inv_4" in text
     assert text.count("sg13g2_buf_2") == 6
+
+
+def test_held_top_level_keeps_the_tail_reference():
+    text = bench.held_top_level()
+    assert "zt_bias" in text
+    assert re.search(r"^xosc .* iref vss zt_osc\s*$", text, re.MULTILINE)
+
+
+def test_bias_on_a_quiet_supply_of_its_own():
+    lines = bench.bias_lines(1.08)
+    assert lines[0] == "vbias_supply bias_vdd 0 1.08"
+    assert lines[-1] == "xbias bias_vdd vreg bias_reference en iref 0 zt_bias"
+    assert "rbias_reference bias_reference_pin bias_reference 10k" in lines
+
+
+def test_bias_on_the_bench_supply():
+    lines = bench.bias_lines(1.2, supply="vdd")
+    assert not any(line.startswith("vbias_supply") for line in lines)
+    assert lines[-1] == "xbias vdd vreg bias_reference en iref 0 zt_bias"
 
 
 def test_periods_table_format(tmp_path):
