@@ -48,10 +48,11 @@ PLATE_LABELS = {"p": -5.6, "n": 5.6}
 
 # a bias node falls by 0.85 V as its bit turns on, and a drive line beside it would pull
 # the off switch gates below ground, so a vss line separates the drive and bias groups
-# vreg splits the drive lines of the bias channel into pairs that overlap little
+# vreg splits the drive lines of the bias channel into pairs that overlap little, and quiet
+# runs on the far side of the first pair from vreg
 LEFT_JOINERS = ["drive0", "drive1", "vss", "bias0", "bias1"]
 RIGHT_JOINERS = ["drive2", "drive3", "vss", "bias2", "bias3"]
-BIAS_LINES = ["drive0", "drive2", "vreg", "drive3", "drive1", "vss"] + [f"bias{k}" for k in BITS] \
+BIAS_LINES = ["quiet", "drive0", "drive2", "vreg", "drive3", "drive1", "vss"] + [f"bias{k}" for k in BITS] \
     + [f"band{k}" for k in BITS]
 PROBES = [f"{net}{k}" for k in BITS for net in ("drive", "bias")]
 PORT_X = 52.75
@@ -350,48 +351,57 @@ def draw_bank(layout):
                 drawing.cuts(V3, x - 0.2, y1, x + 0.2, y2, inset=0.055)
                 touch(reach, name, x)
 
-    upper = []
+    # bias inverters' pmos in a well on vreg, drive inverters' pmos in a well on quiet
+    wells = [
+        ("vreg", [({"w": "2u", "l": "0.13u", "ng": "1"}, {"gate": f"band{k}", "even": "vreg", "odd": f"bias{k}"})
+                  for k in BITS]),
+        ("quiet", [({"w": "4u", "l": "0.13u", "ng": "2"}, {"gate": f"bias{k}", "even": "quiet", "odd": f"drive{k}"})
+                   for k in BITS]),
+    ]
+    lower = []
     for k in BITS:
-        upper.append(("ntap", None, None))
-        upper.append(("pmos", {"w": "2u", "l": "0.13u", "ng": "1"},
-                      {"gate": f"band{k}", "even": "vreg", "odd": f"bias{k}"}))
-        upper.append(("pmos", {"w": "4u", "l": "0.13u", "ng": "2"},
-                      {"gate": f"bias{k}", "even": "vreg", "odd": f"drive{k}"}))
-    upper.append(("ntap", None, None))
-    upper.append(("ptap", None, None))
-    for k in BITS:
-        upper.append(("nmos", {"w": "4u", "l": "0.13u", "ng": "2"},
+        lower.append(("nmos", {"w": "4u", "l": "0.13u", "ng": "2"},
                       {"gate": f"band{k}", "even": "vss", "odd": f"bias{k}"}))
-        upper.append(("nmos", {"w": "2u", "l": "0.13u", "ng": "1"},
+        lower.append(("nmos", {"w": "2u", "l": "0.13u", "ng": "1"},
                       {"gate": f"bias{k}", "even": "vss", "odd": f"drive{k}"}))
-        upper.append(("ptap", None, None))
+        lower.append(("ptap", None, None))
 
-    x = line_x1 + 1.2
-    nwell_start = x - 0.4
-    nwell_end = None
-    for kind, params, nets in upper:
-        if kind in ("ntap", "ptap"):
-            if kind == "ptap" and nwell_end is None:
-                nwell_end = x - 0.5
-                x += 0.6
-            drawing.place(drawing.pcell(f"{kind}1", w="1u", l="1u"), x, mos_base + 0.5)
-            drawing.stack(x + 0.08, mos_base + 0.58, x + 0.92, mos_base + 1.42, M1, M2, enclosure=INSET)
-            drop(drawing, x + 0.5, mos_base + 0.6, bias_lines["vss" if kind == "ptap" else "vreg"], M2)
-            x += 1.6
-            continue
+    def tap(x, kind, net):
+        drawing.place(drawing.pcell(f"{kind}1", w="1u", l="1u"), x, mos_base + 0.5)
+        drawing.stack(x + 0.08, mos_base + 0.58, x + 0.92, mos_base + 1.42, M1, M2, enclosure=INSET)
+        drop(drawing, x + 0.5, mos_base + 0.6, bias_lines[net], M2)
+        touch(bias_reach, net, x + 0.5)
+        return x + 1.6
+
+    def device(x, kind, params, nets):
         x += 0.9
         pads, right = place_mos(drawing, layout, cell, kind, params, x, mos_base)
         for terminal, (px, py) in pads.items():
             drop(drawing, px, py, bias_lines[nets[terminal]], M2)
             touch(bias_reach, nets[terminal], px)
-        x += right + 0.4
-    drawing.box(NWELL, nwell_start, mos_base - 0.31, nwell_end, mos_base + 2.0 + 0.31)
+        return x + right + 0.4
+
+    x = line_x1 + 1.2
+    for net, devices in wells:
+        start = x - 0.4
+        x = tap(x, "ntap", net)
+        for index, (params, nets) in enumerate(devices):
+            x = device(x, "pmos", params, nets)
+            if index == 1:
+                x = tap(x, "ntap", net)
+        x = tap(x, "ntap", net)
+        drawing.box(NWELL, start, mos_base - 0.31, x - 0.5, mos_base + 2.0 + 0.31)
+        x += 2.2
+    x -= 1.6
+    x = tap(x, "ptap", "vss")
+    for kind, params, nets in lower:
+        x = tap(x, "ptap", "vss") if kind == "ptap" else device(x, kind, params, nets)
     upper_right = x
 
     # ports at the bottom edge
     bottom = bias_bottom - 1.6
     x = PORT_X
-    for name in [f"band{k}" for k in BITS] + ["vreg", "vss"]:
+    for name in [f"band{k}" for k in BITS] + ["vreg", "vss", "quiet"]:
         width = 1.0 if name in ("vreg", "vss") else 0.5
         y1, y2 = bias_lines[name]
         drawing.box(M4, x, bottom, x + width, y2)

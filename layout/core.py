@@ -9,6 +9,9 @@ UNIT = 2.76
 ARRAY_X = -17.5
 BOTTOM = -118.0
 
+# quiet filter column right of the array, Metal3 spine on its left edge
+QUIET_X = 64.0
+
 
 class Device:
     """Geometry of one kit MOS PCell with ng fingers, placed at its Activ origin."""
@@ -342,7 +345,7 @@ def draw_core(layout):
     rail_vreg = (-5.0, -4.2)
     n_top = -9.5
     p_bottom = -7.5
-    ptap(draw, 24.4, 47.0, *rail_vss)
+    ptap(draw, 24.4, 52.0, *rail_vss)
     draw.box("Metal1", vss_left[0], rail_vss[0], vss_right[1], rail_vss[1])
     for column in (vss_left, vss_right):
         draw.stack(column[0], rail_vss[0], column[1], rail_vss[1], "Metal1", "Metal2")
@@ -368,26 +371,54 @@ def draw_core(layout):
         draw.box("Metal1", join - 0.13, n_bar[0], join + 0.13, p_bar[1])
         return n, p, drain, n_bar, p_bar
 
-    steer_n, steer_p, steer_drain, steer_n_bar, _ = inverter(35.9, 2.0, 4.0, 2)
     core_n, core_p, core_drain, _, core_p_bar = inverter(38.5, 1.0, 2.0, 1)
     en_n, en_p, en_drain, en_n_bar, _ = inverter(41.5, 0.5, 0.5, 1)
 
-    for device, drain_x, top_end in ((steer_n, steer_drain, rail_vreg[1] + 0.9), (core_n, core_drain, rail_vreg[1] + 0.9),
+    # steering inverter in an n-well of its own on quiet
+    ntap(draw, 48.7, 51.7, *rail_vreg)
+    draw.box("NWell", 48.4, p_bottom - 0.31, 52.0, rail_vreg[1] + 0.3)
+    steer_n, steer_p, steer_drain, steer_n_bar, _ = inverter(49.0, 2.0, 4.0, 2)
+
+    steer_track = (-7.1, -6.6)
+    quiet_track = (-6.1, -5.6)
+    for device, drain_x, top_end in ((steer_n, steer_drain, steer_track[1]), (core_n, core_drain, rail_vreg[1] + 0.9),
                                      (en_n, en_drain, p_bottom + 0.8)):
         draw.box("Metal2", drain_x - 0.15, device.y, drain_x + 0.15, top_end)
 
-    # steer_gate and core_b rise to the steering row on Metal3
-    for drain_x, bar, name in ((steer_drain, steer_bars["steer_gate"], "steer_gate"),
-                               (core_drain, steer_bars["core_b"], "core_b")):
-        draw.stack(drain_x - 0.25, rail_vreg[1] + 0.4, drain_x + 0.25, rail_vreg[1] + 0.9, "Metal2", "Metal3")
-        draw.box("Metal3", drain_x - 0.25, rail_vreg[1] + 0.4, drain_x + 0.25, bar[1])
-        draw.stack(drain_x - 0.25, bar[0], drain_x + 0.25, bar[1], "Metal1", "Metal3")
-        draw.label("Metal3", name, drain_x, rail_vreg[1] + 1.5)
+    # quiet bypass from vreg, gate on steer_gate
+    bypass = mos(draw, "pmos", 35.9, p_bottom, 0.13, 2.0, 2)
+    for index in (0, 2):
+        centre = bypass.stripe(index)
+        draw.box("Metal1", centre - 0.08, bypass.top, centre + 0.08, rail_vreg[0])
+    bypass_drain = bypass.stripe(1)
+    stripe_via(draw, bypass_drain, p_bottom + 0.05, p_bottom + 0.8)
+    draw.box("Metal2", bypass_drain - 0.15, p_bottom + 0.05, bypass_drain + 0.15, quiet_track[1])
+    draw.stack(bypass_drain - 0.25, quiet_track[0], bypass_drain + 0.25, quiet_track[1], "Metal2", "Metal3")
+    riser = 35.3
+    bypass_bar = gate_strap(draw, bypass, 0, 1, "bottom", [bypass_drain], bypass.poly(0)[0] - riser + 0.25)
+    draw.stack(riser - 0.25, bypass_bar[0], riser + 0.25, bypass_bar[1], "Metal1", "Metal3")
 
-    # core_b into the steering inverter
-    draw.box("Metal1", steer_n.poly(0)[0], steer_n_bar[0], 37.8, steer_n_bar[1])
-    draw.stack(37.3, steer_n_bar[0], 37.8, steer_n_bar[1], "Metal1", "Metal2")
-    draw.box("Metal2", 37.3, n_top + 0.3, core_drain + 0.15, n_top + 0.7)
+    # steer_gate rises from the bypass gate, core_b from its inverter, to the steering row on Metal3
+    draw.box("Metal3", riser - 0.25, steer_track[0], steer_drain + 0.25, steer_track[1])
+    draw.stack(steer_drain - 0.25, steer_track[0], steer_drain + 0.25, steer_track[1], "Metal2", "Metal3")
+    draw.stack(core_drain - 0.25, rail_vreg[1] + 0.4, core_drain + 0.25, rail_vreg[1] + 0.9, "Metal2", "Metal3")
+    for x, low, bar, name in ((riser, bypass_bar[0], steer_bars["steer_gate"], "steer_gate"),
+                              (core_drain, rail_vreg[1] + 0.4, steer_bars["core_b"], "core_b")):
+        draw.box("Metal3", x - 0.25, low, x + 0.25, bar[1])
+        draw.stack(x - 0.25, bar[0], x + 0.25, bar[1], "Metal1", "Metal3")
+        draw.label("Metal3", name, x, rail_vreg[1] + 1.5)
+
+    # core_b into the steering inverter, under the quiet line
+    draw.box("Metal2", core_drain - 0.15, quiet_track[0], 48.6, quiet_track[1])
+    draw.box("Metal2", 48.1, steer_n_bar[0], 48.6, quiet_track[1])
+    draw.stack(48.1, steer_n_bar[0], 48.6, steer_n_bar[1], "Metal1", "Metal2")
+    draw.box("Metal1", 48.1, steer_n_bar[0], steer_n.poly(0)[1], steer_n_bar[1])
+
+    # quiet from the bypass drain past the steering inverter's tap to the filter on the right
+    draw.box("Metal3", bypass_drain - 0.25, quiet_track[0], QUIET_X + 0.6, quiet_track[1])
+    draw.stack(51.0, rail_vreg[0], 51.5, rail_vreg[1], "Metal1", "Metal3")
+    draw.box("Metal3", 51.0, quiet_track[0], 51.5, rail_vreg[1])
+    draw.label("Metal3", "quiet", 55.0, sum(quiet_track) / 2)
 
     # en_core and en come up from the bottom edge on Metal3 and cross over on Metal2
     en_track = (-15.3, -14.9)
@@ -435,7 +466,8 @@ def draw_core(layout):
     draw.stack(switch.poly(0)[0], switch_bar[0], switch.poly(0)[0] + 0.46, switch_bar[1], "Metal1", "Metal2")
     draw.label("Metal2", "charge_on", 30.0, (switch_bar[0] + switch_bar[1]) / 2)
 
-    # tail_off, gate on en_b
+    # tail_off, gate on en_b, its drain to the tail_gate column under the steering inverter
+    tail_gate_track = (-12.45, -11.95)
     tail_off = mos(draw, "nmos", 45.0, n_top - 0.5, 1.0, 0.5, 1)
     draw.box("Metal1", tail_off.stripe(0) - 0.08, rail_vss[1], tail_off.stripe(0) + 0.08, tail_off.y)
     join = sum(tail_off.poly(0)) / 2
@@ -444,7 +476,8 @@ def draw_core(layout):
     draw.box("Metal2", en_drain - 0.15, n_top + 0.3, join + 0.25, n_top + 0.7)
     draw.label("Metal2", "en_b", 43.5, n_top + 0.5)
     stripe_via(draw, tail_off.stripe(1), tail_off.y, tail_off.top)
-    draw.box("Metal2", tail_off.stripe(1) - 0.15, tail_off.y, gate_right[1], tail_off.top)
+    draw.box("Metal2", tail_off.stripe(1) - 0.15, tail_gate_track[0], tail_off.stripe(1) + 0.15, tail_off.top)
+    draw.box("Metal2", tail_off.stripe(1) - 0.15, tail_gate_track[0], gate_right[1], tail_gate_track[1])
 
     # copy pair, interleaved ABBA and BAAB, gates on copy_gate
     upper_y = -25.6
@@ -489,7 +522,7 @@ def draw_core(layout):
     for y, fingers in zip(cap_rows, [6, 6, 6, 6, 6, 2]):
         cap = mos(draw, "nmos", ARRAY_X, y, 13.0, 10.0, fingers)
         ptap(draw, cap.x, cap.right, y - 1.6, y - 0.8)
-        draw.box("Metal1", vss_left[0], y - 1.6, cap.right, y - 0.8)
+        draw.box("Metal1", vss_left[0], y - 1.6, QUIET_X + 1.4, y - 0.8)
         draw.stack(vss_left[0], y - 1.6, vss_left[1], y - 0.8, "Metal1", "Metal2")
         contacts = [cap.poly(index)[0] + 0.5 + step for index in range(fingers) for step in range(13)]
         extend_right = 11.89 - cap.poly(fingers - 1)[1] if fingers == 2 else 0.0
@@ -521,7 +554,7 @@ def draw_core(layout):
 
     # tail_gate and vss columns
     draw.box("Metal2", gate_left[0], cap_bar[0], gate_left[1], array_rows[-1] + 8.75)
-    draw.box("Metal2", gate_right[0], tail_off.y, gate_right[1], array_rows[-1] + 8.75)
+    draw.box("Metal2", gate_right[0], tail_gate_track[0], gate_right[1], array_rows[-1] + 8.75)
     draw.box("Metal2", vss_left[0], BOTTOM, vss_left[1], steer_y - 0.8)
     draw.box("Metal2", vss_right[0], rail_vss[0], vss_right[1], steer_y - 0.8)
     pin("vss", "Metal2", vss_left[0], BOTTOM, vss_left[1], BOTTOM + 0.8)
@@ -534,5 +567,33 @@ def draw_core(layout):
     draw.box("Metal4", 43.0, BOTTOM, 43.8, rail_vreg[1])
     draw.stack(43.0, BOTTOM, 43.8, BOTTOM + 0.8, "Metal3", "Metal4")
     pin("vreg", "Metal3", 43.0, BOTTOM, 43.8, BOTTOM + 0.8)
+
+    # quiet filter capacitor, ten 10 um by 10 um fingers in a column on the filter rows' taps
+    quiet_rows = cap_rows + [cap_rows[0] + 12.8 * index for index in range(1, 5)]
+    vss_spine = (QUIET_X + 0.9, QUIET_X + 1.4)
+    for y in quiet_rows:
+        quiet_cap = mos(draw, "nmos", QUIET_X + 1.0, y, 10.0, 10.0, 1)
+        ptap(draw, quiet_cap.x, quiet_cap.right, y - 1.6, y - 0.8)
+        draw.box("Metal1", vss_spine[0], y - 1.6, quiet_cap.right, y - 0.8)
+        draw.stack(vss_spine[0], y - 1.6, vss_spine[1], y - 0.8, "Metal1", "Metal2")
+        for index in (0, 1):
+            centre = quiet_cap.stripe(index)
+            draw.box("Metal1", centre - 0.08, y - 0.9, centre + 0.08, y)
+        contacts = [quiet_cap.poly(0)[0] + 0.5 + step for step in range(10)]
+        quiet_bar = gate_strap(draw, quiet_cap, 0, 0, "top", contacts, quiet_cap.poly(0)[0] - QUIET_X)
+        draw.stack(QUIET_X, quiet_bar[0], QUIET_X + 0.6, quiet_bar[1], "Metal1", "Metal3")
+    draw.box("Metal2", vss_spine[0], cap_rows[-1] - 1.6, vss_spine[1], quiet_rows[-1] - 0.8)
+
+    # quiet resistor above the column, vreg at its top end
+    quiet_res_y = quiet_rows[-1] + 13.8
+    draw.place(draw.pcell("rhigh", w="0.5u", l="22u", b="2"), QUIET_X + 2.0, quiet_res_y)
+    draw.box("Metal1", QUIET_X, quiet_res_y - 0.65, QUIET_X + 2.48, quiet_res_y - 0.15)
+    draw.stack(QUIET_X, quiet_res_y - 0.65, QUIET_X + 0.6, quiet_res_y - 0.15, "Metal1", "Metal3")
+    feed = (QUIET_X + 3.38, quiet_res_y + 23.09)
+    draw.stack(feed[0], feed[1], feed[0] + 0.5, feed[1] + 0.5, "Metal1", "Metal3")
+    pins["vreg_feed"] = (LAYERS["Metal3"], draw.box("Metal3", feed[0], feed[1], feed[0] + 0.5, feed[1] + 0.5))
+
+    draw.box("Metal3", QUIET_X, cap_rows[-1] + 10.27, QUIET_X + 0.6, feed[1] + 1.5)
+    pin("quiet", "Metal3", QUIET_X, feed[1] + 0.7, QUIET_X + 0.6, feed[1] + 1.5)
 
     return cell, pins

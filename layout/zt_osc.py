@@ -8,6 +8,8 @@ from bank import draw_bank  # noqa: E402
 from core import CENTRE, draw_core  # noqa: E402
 from drawing import Drawing  # noqa: E402
 
+CORRIDOR = 46.5
+
 
 def device(draw, pcell, x, y, rotation=0, mirror=False, **params):
     draw.place(draw.pcell(pcell, **params), x, y, rotation, mirror=mirror)
@@ -115,13 +117,15 @@ def draw_osc(layout):
         stack(draw, pad.center().x, pad.center().y, "TopMetal1", "TopMetal2", 3, 3)
         port(draw, name, "TopMetal2", db.DBox(min(outer, inner), height - 2.0, max(outer, inner), height))
 
-    # bank controls and supplies, down the right-hand side of the core
+    # bank controls and supplies, down the right-hand side of the quiet filter
     floor = core.dbbox().bottom
     bottom = floor - 8.0
+    columns = {}
     for index, name in enumerate(["band0", "band1", "band2", "band3", "vreg", "vss"]):
         pin = bank_at(name, bank_pins)
         track = 82.0 - 1.5 * index
-        column = 35.0 + 1.5 * (5 - index)
+        column = CORRIDOR + 1.4 * (5 - index)
+        columns[name] = column
         x = pin.center().x
         draw.box("Metal2", x - 0.25, track - 0.25, x + 0.25, pin.top)
         stack(draw, x, track, "Metal2", "Metal3", 1, 1)
@@ -132,16 +136,31 @@ def draw_osc(layout):
         if name.startswith("band"):
             port(draw, name, "Metal2", db.DBox(column - 0.25, bottom, column + 0.25, bottom + 1.0))
 
+    # quiet from the core's filter straight up to the bank's switch drive
+    pin = bank_at("quiet", bank_pins)
+    spine = core_at("quiet", core_pins)
+    track = 82.0 - 1.5 * 6
+    draw.box("Metal2", pin.center().x - 0.25, track - 0.25, pin.center().x + 0.25, pin.top)
+    stack(draw, pin.center().x, track, "Metal2", "Metal3", 1, 1)
+    draw.box("Metal3", min(pin.center().x, spine.left), track - 0.25, max(pin.center().x, spine.right), track + 0.25)
+    draw.box("Metal3", spine.left, spine.bottom, spine.right, track + 0.25)
+
+    # the quiet resistor's top end on the vreg column
+    feed = core_at("vreg_feed", core_pins)
+    draw.box("Metal3", feed.left, feed.bottom, columns["vreg"] + 0.25, feed.top)
+    stack(draw, columns["vreg"], feed.center().y, "Metal2", "Metal3", 1, 1)
+
     # vreg: the core's pin joins the bank's feed under the core
     pin = core_at("vreg", core_pins)
+    column = columns["vreg"]
     draw.box("Metal3", pin.left, floor - 3.0, pin.right, pin.bottom)
-    draw.box("Metal3", pin.left, floor - 3.0, 36.75, floor - 2.2)
-    stack(draw, 36.5, floor - 2.6, "Metal2", "Metal3", 1, 1)
-    port(draw, "vreg", "Metal2", db.DBox(36.25, bottom, 36.75, bottom + 1.0))
+    draw.box("Metal3", pin.left, floor - 3.0, column + 0.25, floor - 2.2)
+    stack(draw, column, floor - 2.6, "Metal2", "Metal3", 1, 1)
+    port(draw, "vreg", "Metal2", db.DBox(column - 0.25, bottom, column + 0.25, bottom + 1.0))
 
     # vss strap on Metal4 under the core, fed from the left-hand corridor
-    draw.box("Metal4", -58.0, floor - 6.5, 35.25, floor - 4.5)
-    stack(draw, 35.0, floor - 5.5, "Metal2", "Metal4", 2, 2)
+    draw.box("Metal4", -58.0, floor - 6.5, columns["vss"] + 0.25, floor - 4.5)
+    stack(draw, columns["vss"], floor - 5.5, "Metal2", "Metal4", 2, 2)
     pin = core_at("vss", core_pins)
     draw.box("Metal2", pin.left, floor - 6.5, pin.right, pin.bottom)
     stack(draw, pin.center().x, floor - 5.5, "Metal2", "Metal4", 2, 2)
