@@ -60,11 +60,11 @@ xtail tail tail_gate vss vss sg13_lv_nmos w=1280u l=1u ng=160   $ saturated down
 
 * quiet supply for the steering gate and the bank's switch drive
 * a steering gate on vreg moved the tail's drain through the switch's on-resistance, about
-* 1 mA/V of tail current at 1 MHz; leakage of the capacitor drops about 10 mV across the
-* resistor, and the bypass charges the node while the core is off
-xquiet_res vreg quiet vss rhigh w=0.5u l=22u b=2                 $ about 200 kOhm, 2 us with the capacitor
-xquiet_cap vss quiet vss vss sg13_lv_nmos w=100u l=10u ng=10     $ thin oxide, about 10 pF
-xquiet_on quiet steer_gate vreg vreg sg13_lv_pmos w=4u l=0.13u ng=2   $ bypass while steer_gate is low
+* 1 mA/V of tail current at 1 MHz. The capacitor's gate leakage drops up to 20 mV across the
+* resistor, and a change of code takes its switch gates' charge from the node
+xquiet_res vreg quiet vss rhigh w=0.5u l=23u b=0                 $ about 70 kOhm, 2 us with the capacitor
+xquiet_cap vss quiet vss vss sg13_lv_nmos w=300u l=10u ng=30     $ thin oxide, about 30 pF, so code 0 to 15 dips it 7 mV
+xquiet_on quiet steer_gate vreg vreg sg13_lv_pmos w=4u l=0.13u ng=2   $ bypass while the core is off
 
 * steering between the pair and the dummy branch
 * the steering gate is driven from the quiet node, never vdd: driven from vdd its drop moved
