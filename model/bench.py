@@ -4,9 +4,9 @@
 import math
 import os
 import re
-import resource
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -183,18 +183,21 @@ class Bench:
     def run(self, name, lines):
         deck = self.corner.directory / f"{name}.sp"
         deck.write_text("\n".join(lines))
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.corner.directory,
-                                capture_output=True, text=True)
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+        log_path = self.corner.directory / f"{name}.log"
+
+        # each run's own rusage, because the vdd run goes beside the others
+        with open(log_path, "w") as log_file:
+            process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=self.corner.directory,
+                                       stdout=log_file, stderr=subprocess.STDOUT)
+            _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        cpu = usage.ru_utime + usage.ru_stime
         self.cpu[name] = cpu
-        log = result.stdout + result.stderr
-        (self.corner.directory / f"{name}.log").write_text(log)
-        print(f"cpu_{name}_s = {cpu:.1f}")
+        log = log_path.read_text(errors="replace")
+        print(f"cpu_{name}_s = {cpu:.1f}", flush=True)
         bad = failed_lines(log)
-        if result.returncode != 0 or bad:
-            raise ModelError(f"{name}: ngspice failed (exit {result.returncode}): "
+        if process.returncode != 0 or bad:
+            raise ModelError(f"{name}: ngspice failed (exit {process.returncode}): "
                              + "; ".join(bad[:3]))
         return log
 
@@ -725,13 +728,17 @@ def main():
               for control in (CONTROLS[0], CONTROLS[-1])]
 
     # supply spur, from the responses at the ripple's frequency
+    # the vdd run is the longest and needs only the code, so it runs beside the others
+    supply_run = ThreadPoolExecutor(max_workers=1)
+    k_dir_future = supply_run.submit(bench.ripple_supply, vreg, code)
     _, rejection, vreg_noise = bench.regulator(code, noise=True)
     f_low, swing_low = bench.push_regulator(vreg, code, vreg - REGULATOR_STEP)
     f_high, swing_high = bench.push_regulator(vreg, code, vreg + REGULATOR_STEP)
     k_reg_static = (f_high - f_low) / (2 * REGULATOR_STEP)
     swing_per_vreg = (swing_high - swing_low) / (2 * REGULATOR_STEP)
     k_reg, k_tail = bench.ripple_core(vreg, code)
-    k_dir = bench.ripple_supply(vreg, code)
+    k_dir = k_dir_future.result()
+    supply_run.shutdown()
     spur = osc.spur_dbc(abs(k_reg), abs(rejection), abs(k_dir))
 
     # phase noise at the carrier

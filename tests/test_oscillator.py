@@ -1,4 +1,5 @@
 import math
+import os
 import re
 
 import numpy as np
@@ -386,3 +387,36 @@ def test_common_source_node_is_found_only_inside_its_cell(tmp_path):
     assert not bench.has_node(path, "zt_osc", "tail")
     assert not bench.has_node(path, "other", "source")
 
+
+
+def stand_in_ngspice(tmp_path, monkeypatch, script):
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    program = folder / "ngspice"
+    program.write_text("#!/bin/sh\n" + script)
+    program.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
+    corner = bench.Corner("tt", tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice",
+                          1.2, 27.0, 1.0, tmp_path)
+    return bench.Bench(corner)
+
+
+def test_run_keeps_the_log_and_its_own_cpu(tmp_path, monkeypatch):
+    runner = stand_in_ngspice(tmp_path, monkeypatch, 'echo "level = 0.85"\n')
+    log = runner.run("deck", ["title", ".end"])
+    assert "level = 0.85" in log
+    assert (tmp_path / "deck.log").read_text() == log
+    assert (tmp_path / "deck.sp").read_text() == "title\n.end"
+    assert runner.cpu["deck"] >= 0
+
+
+def test_run_fails_on_an_error_line(tmp_path, monkeypatch):
+    runner = stand_in_ngspice(tmp_path, monkeypatch, 'echo "Error: no such vector vdiff" >&2\n')
+    with pytest.raises(osc.ModelError, match="no such vector"):
+        runner.run("deck", ["title", ".end"])
+
+
+def test_run_fails_on_its_exit_status(tmp_path, monkeypatch):
+    runner = stand_in_ngspice(tmp_path, monkeypatch, "exit 3\n")
+    with pytest.raises(osc.ModelError, match="exit 3"):
+        runner.run("deck", ["title", ".end"])
