@@ -11,6 +11,7 @@ BOTTOM = -118.0
 
 # quiet filter column right of the array, Metal3 spine on its left edge
 QUIET_X = 64.0
+QUIET_FINGERS = 3
 
 
 class Device:
@@ -568,28 +569,29 @@ def draw_core(layout):
     draw.stack(43.0, BOTTOM, 43.8, BOTTOM + 0.8, "Metal3", "Metal4")
     pin("vreg", "Metal3", 43.0, BOTTOM, 43.8, BOTTOM + 0.8)
 
-    # quiet filter capacitor, ten 10 um by 10 um fingers in a column on the filter rows' taps
+    # quiet filter capacitor, ten rows of three 10 um by 10 um fingers on the filter rows' taps
     quiet_rows = cap_rows + [cap_rows[0] + 12.8 * index for index in range(1, 5)]
     vss_spine = (QUIET_X + 0.9, QUIET_X + 1.4)
     for y in quiet_rows:
-        quiet_cap = mos(draw, "nmos", QUIET_X + 1.0, y, 10.0, 10.0, 1)
+        quiet_cap = mos(draw, "nmos", QUIET_X + 1.0, y, 10.0, 10.0, QUIET_FINGERS)
         ptap(draw, quiet_cap.x, quiet_cap.right, y - 1.6, y - 0.8)
         draw.box("Metal1", vss_spine[0], y - 1.6, quiet_cap.right, y - 0.8)
         draw.stack(vss_spine[0], y - 1.6, vss_spine[1], y - 0.8, "Metal1", "Metal2")
-        for index in (0, 1):
+        for index in range(QUIET_FINGERS + 1):
             centre = quiet_cap.stripe(index)
             draw.box("Metal1", centre - 0.08, y - 0.9, centre + 0.08, y)
-        contacts = [quiet_cap.poly(0)[0] + 0.5 + step for step in range(10)]
-        quiet_bar = gate_strap(draw, quiet_cap, 0, 0, "top", contacts, quiet_cap.poly(0)[0] - QUIET_X)
+        contacts = [quiet_cap.poly(index)[0] + 0.5 + step for index in range(QUIET_FINGERS) for step in range(10)]
+        quiet_bar = gate_strap(draw, quiet_cap, 0, QUIET_FINGERS - 1, "top", contacts, quiet_cap.poly(0)[0] - QUIET_X)
         draw.stack(QUIET_X, quiet_bar[0], QUIET_X + 0.6, quiet_bar[1], "Metal1", "Metal3")
     draw.box("Metal2", vss_spine[0], cap_rows[-1] - 1.6, vss_spine[1], quiet_rows[-1] - 0.8)
 
     # quiet resistor above the column, vreg at its top end
     quiet_res_y = quiet_rows[-1] + 13.8
-    draw.place(draw.pcell("rhigh", w="0.5u", l="22u", b="2"), QUIET_X + 2.0, quiet_res_y)
-    draw.box("Metal1", QUIET_X, quiet_res_y - 0.65, QUIET_X + 2.48, quiet_res_y - 0.15)
+    resistor_x = QUIET_X + 3.4
+    draw.place(draw.pcell("rhigh", w="0.5u", l="23u", b="0"), resistor_x, quiet_res_y)
+    draw.box("Metal1", QUIET_X, quiet_res_y - 0.65, resistor_x + 0.48, quiet_res_y - 0.15)
     draw.stack(QUIET_X, quiet_res_y - 0.65, QUIET_X + 0.6, quiet_res_y - 0.15, "Metal1", "Metal3")
-    feed = (QUIET_X + 3.38, quiet_res_y + 23.09)
+    feed = (resistor_x, quiet_res_y + 23.15)
     draw.stack(feed[0], feed[1], feed[0] + 0.5, feed[1] + 0.5, "Metal1", "Metal3")
     pins["vreg_feed"] = (LAYERS["Metal3"], draw.box("Metal3", feed[0], feed[1], feed[0] + 0.5, feed[1] + 0.5))
 

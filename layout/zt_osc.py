@@ -8,7 +8,8 @@ from bank import draw_bank  # noqa: E402
 from core import CENTRE, draw_core  # noqa: E402
 from drawing import Drawing  # noqa: E402
 
-CORRIDOR = 46.5
+CORRIDOR = 67.3
+VCTRL_X = CORRIDOR + 9.5
 
 
 def device(draw, pcell, x, y, rotation=0, mirror=False, **params):
@@ -58,7 +59,7 @@ def draw_varactor(layout):
     draw.box("Metal1", -0.4, 29.0, 0.4, 35.5)
     stack(draw, 0.0, 29.6, "Metal1", "Metal3", 2, 2)
     draw.box("Metal3", -0.4, -6.5, 0.4, 30.0)
-    draw.box("Metal3", -0.4, -6.5, 57.0, -5.5)
+    draw.box("Metal3", -0.4, -6.5, VCTRL_X + 1.0, -5.5)
 
     # trim capacitors laid opposite ways, so each side sees one top and one bottom plate
     for sign, depth in ((-1, -2.0), (1, 6.0)):
@@ -77,7 +78,7 @@ def draw_varactor(layout):
         draw.box("TopMetal2", tap.left, tap.bottom, tap.right, tap.top)
         draw.label("TopMetal2", name, tap.center().x, 17.0, pin=tap)
         pins[name] = ("TopMetal2", tap)
-    pins["vctrl"] = ("Metal3", db.DBox(55.0, -6.5, 57.0, -5.5))
+    pins["vctrl"] = ("Metal3", db.DBox(VCTRL_X - 1.0, -6.5, VCTRL_X + 1.0, -5.5))
     pins["vss"] = ("Metal1", db.DBox(-12.0, 16.0, 12.0, 18.0))
     return cell, pins
 
