@@ -425,4 +425,4 @@ Layout
 
    zt_osc as drawn by layout/zt_osc.py: varactor, coupling and trim capacitors at the top, the 4 by 4 common-centroid bank in the middle, the pair, the tail array, the copy pair and the tail filter at the bottom, the quiet node's filter column on their right.
 
-zt_osc measures 121.2 by 369.0 um (44,723 um2). It passes the kit's KLayout DRC (main and maximal decks) and LVS against ip/zt_osc.spice, with 69 transistors. The spirals are not drawn: they are modelled and sit outside the cell, one side apart, on the TopMetal2 buses that leave the top edge. The regulator, buffers, prescaler and the search logic's cells are not drawn in this release.
+zt_osc measures 138.4 by 369.0 um (51,070 um2). It passes the kit's KLayout DRC (main and maximal decks) and LVS against ip/zt_osc.spice, with 69 transistors. The spirals are not drawn: they are modelled and sit outside the cell, one side apart, on the TopMetal2 buses that leave the top edge. The regulator, buffers, prescaler and the search logic's cells are not drawn in this release.

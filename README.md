@@ -74,13 +74,13 @@ The drawn core alone, from `signoff run signoff/zt_osc.toml` in the same CI run,
 
 | item | limit | figure |
 | --- | --- | --- |
-| core_swing (codes 0 and 15, with the spiral models and vreg at 0.85 V behind 2 Ohm and its decoupling) | at least 0.4 V peak | 0.468 V at ss_hot, 70% Q |
+| core_swing (codes 0 and 15, with the spiral models and vreg at 0.85 V behind 2 Ohm and its decoupling) | at least 0.4 V peak | 0.494 V at ss_hot, 70% Q |
 | drc (the kit's main and maximal KLayout decks) | no error | none |
 | lvs (the kit's KLayout deck, because of the SVaricap) | match | match, 69 transistors |
 | pex (own extraction against Magic's capacitance) | at least half | passed |
-| area | | 44,723 um2 (121.2 by 369.0 um) |
+| area | | 51,070 um2 (138.4 by 369.0 um) |
 
-The extraction step prints the wiring capacitance on the tank nodes: 171.1 fF on outp (73.0 fF to vss, 41.5 fF to outn, 14.2 fF to the varactor gate) and 177.8 fF on outn. Two 4 um trim capacitors (about 100 fF per side) centre the bands on it.
+The extraction step prints the wiring capacitance on the tank nodes: 171.1 fF on outp (73.0 fF to vss, 41.5 fF to outn, 14.2 fF to the varactor gate) and 177.7 fF on outn. Two 4 um trim capacitors (about 100 fF per side) centre the bands on it.
 
 Five planted faults are caught in the same runs: the spiral model's mutual-inductance sign (pytest), a feed-forward slip in the regulator (regulator_stability), the steering switch's gate wired to the vdd-level en_core in the schematic and the layout (spur: -14.9 dBc at ss_cold and -17.0 dBc at ss_hot, K_dir at 1 MHz 29.3 and 21.9 MHz/V), the search keeping a bit at 63 edges (search_bench), and a misplaced via in zt_osc's layout (lvs).
 
@@ -197,7 +197,7 @@ The kit's SVaricap contains a well-to-substrate diode whose junction potential (
 
 ## Layout
 
-zt_osc is drawn by layout/zt_osc.py on the kit's PCells (library SG13_dev) and written to build/layout/zt_osc.gds, which is built in CI and never committed. The varactor, its coupling capacitors and the trim capacitors sit at the top, where outp and outn leave on two 8 um TopMetal2 buses to the spirals' ports. The bank's 15 units and a shorted dummy fill a 4 by 4 common-centroid array in the middle, each bit point-symmetric about the array's centre, and every unit carries its own plate pull-down and bias resistors. The core sits at the bottom. The pair is interdigitated ABBA with poly dummies at the row ends. Below the steering row, the tail, its reference unit, the copy sink and the charge diode share one array of two-finger cells (8 um fingers, L = 1 um), five rows of 25 with a dummy cell at each row end, and each group is symmetric about the array's centre. The copy pair follows in two interdigitated rows in one n-well, then the 40 pF NMOS filter capacitor in six rows with the 500 kOhm rhigh beside the last. The quiet node's 10 pF capacitor stands right of the array as a column of ten 10 um by 10 um fingers, with its 200 kOhm rhigh above it. The steering inverter and the bank's four drive inverters have their pmos in n-wells on quiet, apart from the vreg wells. The control, supply and iref ports leave on the lower edge. The cell is 121.2 by 369.0 um.
+zt_osc is drawn by layout/zt_osc.py on the kit's PCells (library SG13_dev) and written to build/layout/zt_osc.gds, which is built in CI and never committed. The varactor, its coupling capacitors and the trim capacitors sit at the top, where outp and outn leave on two 8 um TopMetal2 buses to the spirals' ports. The bank's 15 units and a shorted dummy fill a 4 by 4 common-centroid array in the middle, each bit point-symmetric about the array's centre, and every unit carries its own plate pull-down and bias resistors. The core sits at the bottom. The pair is interdigitated ABBA with poly dummies at the row ends. Below the steering row, the tail, its reference unit, the copy sink and the charge diode share one array of two-finger cells (8 um fingers, L = 1 um), five rows of 25 with a dummy cell at each row end, and each group is symmetric about the array's centre. The copy pair follows in two interdigitated rows in one n-well, then the 40 pF NMOS filter capacitor in six rows with the 500 kOhm rhigh beside the last. The quiet node's 30 pF capacitor stands right of the array in ten rows of three 10 um by 10 um fingers, with its 70 kOhm rhigh, one straight 23 um segment, above it. The steering inverter and the bank's four drive inverters have their pmos in n-wells on quiet, apart from the vreg wells. The control, supply and iref ports leave on the lower edge. The cell is 138.4 by 369.0 um.
 
 Magic cannot extract the SVaricap, so zt_osc signs off on its own netlist. `make layout` runs klayout-pex (2.5D engine, capacitance with coupling, the kit's devices kept as devices) and layout/extract.py, which ties the substrate to vss through its taps, joins parallel fingers into one device with the summed width, finger count and junction areas, splits them again where the schematic holds several equal devices, and gives the one SVaricap its schematic name so that the decks' temperature fix reaches it. The result, build/extracted/zt_osc.spice, holds the schematic's 69 transistors. Every net that a deck probes carries a label in the layout, and ip/zt_osc.spice is one flat cell, so the same paths exist in both views.
 
