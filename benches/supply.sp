@@ -12,6 +12,8 @@ zambra-tank frequency against supply at the calibrated code
 .param q_ratio=1
 .csparam q_ratio_used={q_ratio}
 .option method=trap reltol=1e-3
+* klu read every figure of this deck as the default solver did at the four corners, for 10 to 19% less cpu
+.option klu
 
 * supply at the corner during the search, then stepped
 vsupply vdd_pin 0 pwl(0 {vdd} 100n {vdd} 100.1n 1.08 200n 1.08 210n 1.14 270n 1.14 280n 1.20 340n 1.20 350n 1.26 410n 1.26 420n 1.32 1u 1.32)

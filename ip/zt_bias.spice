@@ -53,14 +53,14 @@ xsu_pull gate kick vss vss sg13_lv_nmos w=2u l=1u ng=1     $ settles within 91 n
 xsu_tap tap kick vss vss sg13_lv_nmos w=1u l=0.13u ng=1    $ keeps the cascode on until the replica's sink has current
 
 * sense resistor, vref across it sets iref
-xr_sense1 sense vss vss rppd w=1u l=18u b=4                $ four 24.5 kOhm units in parallel, 6.1 kOhm
-xr_sense2 sense vss vss rppd w=1u l=18u b=4
-xr_sense3 sense vss vss rppd w=1u l=18u b=4
-xr_sense4 sense vss vss rppd w=1u l=18u b=4
+xr_sense1 sense vss vss rppd w=1u l=18.5u b=4                $ four 25.2 kOhm units in parallel, 6.3 kOhm, for a tail that keeps the pair inside 1.5 V at ff_cold
+xr_sense2 sense vss vss rppd w=1u l=18.5u b=4
+xr_sense3 sense vss vss rppd w=1u l=18.5u b=4
+xr_sense4 sense vss vss rppd w=1u l=18.5u b=4
 xr_probe sense sense_gate vss rppd w=1u l=4u               $ series point for loop-gain injection, carries no dc current
 
 * copy for the amplitude detector's threshold, vref times the resistor ratio
-xr_threshold threshold vss vss rppd w=1u l=18u b=9           $ the length of two sense units, 49 kOhm
+xr_threshold threshold vss vss rppd w=1u l=18.5u b=9           $ the length of two sense units, 50 kOhm
 
 * compensation, and the mirror gate held to vdd at high frequency
 xcomp gate comp cap_cmim w=40u l=40u                       $ 2.4 pF
