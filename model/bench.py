@@ -186,14 +186,19 @@ class Bench:
         log_path = self.corner.directory / f"{name}.log"
 
         # each run's own rusage, because the vdd run goes beside the others
-        with open(log_path, "w") as log_file:
+        # stdout and stderr go to separate files, since ngspice's notes on stderr would
+        # otherwise land inside the printed lines
+        error_path = self.corner.directory / f"{name}.err"
+        with open(log_path, "w") as log_file, open(error_path, "w") as error_file:
             process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=self.corner.directory,
-                                       stdout=log_file, stderr=subprocess.STDOUT)
+                                       stdout=log_file, stderr=error_file)
             _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)
         cpu = usage.ru_utime + usage.ru_stime
         self.cpu[name] = cpu
-        log = log_path.read_text(errors="replace")
+        log = log_path.read_text(errors="replace") + error_path.read_text(errors="replace")
+        log_path.write_text(log)
+        error_path.unlink()
         print(f"cpu_{name}_s = {cpu:.1f}", flush=True)
         bad = failed_lines(log)
         if process.returncode != 0 or bad:

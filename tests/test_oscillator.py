@@ -420,3 +420,10 @@ def test_run_fails_on_its_exit_status(tmp_path, monkeypatch):
     runner = stand_in_ngspice(tmp_path, monkeypatch, "exit 3\n")
     with pytest.raises(osc.ModelError, match="exit 3"):
         runner.run("deck", ["title", ".end"])
+
+
+def test_run_keeps_notes_out_of_the_printed_lines(tmp_path, monkeypatch):
+    script = 'printf "noise_pha"\necho "Note: Starting dynamic gmin stepping" >&2\necho "se6 = 2.08e-11"\n'
+    runner = stand_in_ngspice(tmp_path, monkeypatch, script)
+    log = runner.run("deck", ["title", ".end"])
+    assert bench.printed(log, ["noise_phase6"])["noise_phase6"] == pytest.approx(2.08e-11)
