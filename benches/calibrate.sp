@@ -12,6 +12,8 @@ zambra-tank calibration with the search logic in the loop
 .param q_ratio=1
 .csparam q_ratio_used={q_ratio}
 .option method=trap reltol=1e-3
+* klu read every figure of this deck as the default solver did at the four corners, for 6 to 10% less cpu
+.option klu
 
 * supply through its bond wire resistance
 vsupply vdd_pin 0 {vdd}
