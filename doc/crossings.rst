@@ -16,7 +16,7 @@ benches/crossings.toml includes signoff/zambra_tank.toml and adds these three co
 Extracted core
 --------------
 
-The figures in this section come from ``make crossings`` on 25 December 2026, with zt_osc as drawn and extracted (layout/zt_osc.py, then layout/extract.py) and the other blocks as transistors on their schematics. The three groups of the target are the commands below, each with ``--corner fast_hot_low,slow_mos_fast_passives,fast_mos_slow_passives``. Every row is met at every crossing. The prescaler's stage 1 delay has no row. It is printed so that mismatch and corners show in the divider, and can be read against the half period at 3.3 GHz (152 ps).
+The figures in this section come from ``make crossings`` on 25 December 2026, with zt_osc as drawn and extracted (layout/zt_osc.py, then layout/extract.py) and the other blocks as transistors on their schematics. They were made before zt_osc took its tail current from zt_bias and were not run again on the present design, except the tail reference's rows below. The three groups of the target are the commands below, each with ``--corner fast_hot_low,slow_mos_fast_passives,fast_mos_slow_passives``. Every row is met at every crossing. The prescaler's stage 1 delay has no row. It is printed so that mismatch and corners show in the divider, and can be read against the half period at 3.3 GHz (152 ps).
 
 * ``signoff sim benches/crossings.toml regulator tank buffer prescaler --samples 0 -j 3``
 * ``signoff sim benches/crossings.toml bands swing --samples 0 -j 3``
@@ -119,23 +119,23 @@ startup.buffer_ready_ns        1.0  0.95 ns    at most 100 ns (buffer_startup)  
 Device stress under mismatch at ff_cold
 ---------------------------------------
 
-The drain-source stress row is closest to its limit at ff_cold with full Q, and mismatch runs in CI only at the typical corner. ``make mismatch-stress`` runs the swing bench at ff_cold with q_ratio 1.0 over 8 fixed-seed mismatch samples (``signoff sim signoff/zambra_tank.toml swing --corner ff_cold --at q_ratio=1.0 --samples 8 -j 2 --out build/mismatch_stress``). It is not part of CI. The run of 26 December 2026 used zt_osc as drawn and extracted, with the other blocks as transistors on their schematics, and the regulator with its amplifier tail at seven units (see the design failures).
+The drain-source stress row is closest to its limit at ff_cold with full Q, and mismatch runs in CI only at the typical corner. ``make mismatch-stress`` runs the swing bench at ff_cold with q_ratio 1.0 over 8 fixed-seed mismatch samples (``signoff sim signoff/zambra_tank.toml swing --corner ff_cold --at q_ratio=1.0 --samples 8 -j 2 --out build/mismatch_stress``). It is not part of CI. The run below was made on 26 December 2026 after zt_osc took its tail current from zt_bias (commit 8d75dae), with zt_osc as drawn and extracted and the other blocks, zt_bias among them, as transistors on their schematics.
 
 =======  ===============  ===============  ==============
 sample   vds_max_v        vg_max_v         swing_vpk
 =======  ===============  ===============  ==============
-nominal  1.491 V          1.562 V          1.123 V
-1        1.462 V          1.545 V          1.099 V
-2        1.520 V          1.576 V          1.146 V
-3        1.465 V          1.544 V          1.099 V
-4        1.477 V          1.557 V          1.112 V
-5        1.510 V          1.579 V          1.139 V
-6        1.502 V          1.568 V          1.133 V
-7        1.502 V          1.570 V          1.128 V
-8        1.488 V          1.559 V          1.119 V
+nominal  1.475 V          1.567 V          1.149 V
+1        1.546 V          1.549 V          1.155 V
+2        1.473 V          1.541 V          1.147 V
+3        1.479 V          1.586 V          1.148 V
+4        1.520 V          1.573 V          1.182 V
+5        1.518 V          1.568 V          1.180 V
+6        1.489 V          1.562 V          1.157 V
+7        1.480 V          1.568 V          1.153 V
+8        1.507 V          1.539 V          1.146 V
 =======  ===============  ===============  ==============
 
-Four of the eight samples exceed the 1.5 V drain-source limit, by up to 20 mV (sample 2). The gate stress stays inside 1.65 V in every sample, at 1.579 V worst. The worst sample lies 29 mV above the nominal figure, twice the 14 mV that the 4.4 mV of vreg mismatch seen at tt gives through 3.1 V/V, so mismatch elsewhere in the core moves the amplitude as well. This run does not separate the sources. An earlier run of the same target, with the regulator's amplifier tail at four units, read 1.483 V nominal and 1.511 V worst. The case stands in signoff/pending with its figure. The row is not eased. The fix is a design change that widens the amplitude window, an amplitude loop or a tail that tracks the corner, which is not built yet.
+Four of the eight samples exceed the 1.5 V drain-source limit, by up to 46 mV (sample 1). The gate stress stays inside 1.65 V in every sample, at 1.586 V worst. The nominal figure fell from 1.491 V, because zt_bias's sense resistor was lengthened by 2.8% to lower the tail at ff_cold, but the spread grew, since iref's own mismatch now moves the tail. The peaks also depend on the instant of the code change: a hand run of the swing bench at ff_cold with a sense resistor 5.6% longer than first drawn read the pair 42 mV lower but a bank pull-down at 1.506 V as the code stepped to 15. The run before zt_osc took iref read 1.491 V nominal and 1.520 V worst. The case stands in signoff/pending with its figure. The row is not eased. The fix is a design change that widens the amplitude window, an amplitude loop or a tail that tracks the corner, which is not built yet.
 
 First cut on the schematic
 --------------------------
@@ -253,14 +253,14 @@ startup.buffer_ready_ns                 1.0  0.94 ns    at most 100 ns (buffer_s
 Tail reference
 --------------
 
-zt_bias was run at the three crossings on 26 December 2026 with ``signoff sim benches/crossings.toml bias --corner fast_hot_low,slow_mos_fast_passives,fast_mos_slow_passives -j 3`` (schematic, loaded by the tail's reference device, vreg from a 0.85 V source). The supply rejection misses at fast_hot_low, where the sense-side cascode sits closest to the edge of saturation. The case is kept as the row bias_vdd_rejection_fast_hot_low and stands in signoff/pending.
+zt_bias was run at the three crossings on 26 December 2026 with ``signoff sim benches/crossings.toml bias tail --corner fast_hot_low,slow_mos_fast_passives,fast_mos_slow_passives --schematic -j 2`` (schematic, loaded by the tail's reference device). Its mirror is 1:1 with 0.1 V of degeneration, and the copy's cascode takes its gate from a replica of the sense node, so the supply rejection that the first cascoded 1:8 mirror missed at fast_hot_low (0.171%) now holds. The block runs from vdd alone and leaves its vreg pin unconnected, so its vreg figure is zero. The tail bench in the same run gives the tail current's response to vreg through its bias, with the tank nodes held still.
 
-======================  ==========  ============  =================  ==================  ================
-crossing                iref        loop margin   vdd, 100 mV        vreg, 100 mV        noise at 1 MHz
-======================  ==========  ============  =================  ==================  ================
-fast_hot_low            107.3 uA    74.2 deg      0.171% (missed)    0.201%              20.6 pA/sqrt(Hz)
-slow_mos_fast_passives  107.0 uA    77.2 deg      0.086%             0.217%              20.8 pA/sqrt(Hz)
-fast_mos_slow_passives  89.5 uA     65.8 deg      0.017%             0.128%              16.6 pA/sqrt(Hz)
-======================  ==========  ============  =================  ==================  ================
+======================  ==========  ============  =================  ================  ====================
+crossing                iref        loop margin   vdd, 100 mV        noise at 1 MHz    tail against vreg
+======================  ==========  ============  =================  ================  ====================
+fast_hot_low            105.8 uA    73.4 deg      0.065%             7.2 pA/sqrt(Hz)   0.086 mA/V
+slow_mos_fast_passives  105.5 uA    75.1 deg      0.066%             7.3 pA/sqrt(Hz)   0.140 mA/V
+fast_mos_slow_passives  88.2 uA     72.2 deg      0.040%             5.3 pA/sqrt(Hz)   0.042 mA/V
+======================  ==========  ============  =================  ================  ====================
 
-The limits are those of the rows bias_phase_margin (at least 60 deg), bias_vdd_rejection (at most 0.1%) and bias_vreg_rejection (at most 0.25%). The rejection figures are the worse of DC and 1 MHz.
+The limits are those of the rows bias_phase_margin (at least 60 deg), bias_vdd_rejection (at most 0.1%) and tail_vreg_response (at most 0.25 mA/V). The rejection figure is the worse of DC and 1 MHz.

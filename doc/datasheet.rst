@@ -6,7 +6,7 @@ zambra-tank
 Description
 -----------
 
-zambra-tank generates the 2.5 GHz clock of an optical-link transceiver. An NMOS cross-coupled core drives a tank of two TopMetal2 spirals, a 4-bit binary bank of MIM capacitors on NMOS switches and an AC-coupled SVaricap pair whose well is tuned by vctrl. The core runs from its own linear regulator (vreg, 0.85 V), so it shares the 1.2 V supply with digital logic. Two self-biased buffers drive the complementary clock outputs, and a TSPC divide-by-8 prescaler feeds the search logic.
+zambra-tank generates the 2.5 GHz clock of an optical-link transceiver. An NMOS cross-coupled core drives a tank of two TopMetal2 spirals, a 4-bit binary bank of MIM capacitors on NMOS switches and an AC-coupled SVaricap pair whose well is tuned by vctrl. The core runs from its own linear regulator (vreg, 0.85 V), so it shares the 1.2 V supply with digital logic. Its tail current is a mirror of iref, which a bias block sets from vref across a poly resistor, behind a 500 kOhm, 40 pF filter, and the steering and bank switch drives run from a node filtered from vreg, so a ripple on vreg reaches the frequency mainly through the tank's centre taps. Two self-biased buffers drive the complementary clock outputs, and a TSPC divide-by-8 prescaler feeds the search logic.
 
 After enable the search logic binary-searches the bank against the 156.25 MHz reference. For each bit it counts ck_div8 edges over 32 reference cycles and keeps the bit when the count is at least 64, so the oscillator ends on the largest code that still runs at or above 2.5 GHz. The code is then held, done is asserted, and the varactor is left to the loop that uses the clock.
 
@@ -19,7 +19,8 @@ After enable the search logic binary-searches the bank against the 156.25 MHz re
                  zt_spiral x2, centre tap at vreg         │
            outp ─────────┴──────── outn                   │
              │  zt_osc (drawn): pair, tail mirror,        │
-             │  RC filter, 4-bit bank, SVaricap pair      │
+    zt_bias ─► iref, RC filter, quiet drive node,         │
+             │  4-bit bank, SVaricap pair                 │
              ├── zt_buffer ── ck_p ──► zt_prescaler ÷8 ── ck_div8
              └── zt_buffer ── ck_n                        │
                                                           ▼
@@ -78,7 +79,7 @@ Pins
      - vdd, CMOS
      - asserted when the code is held
 
-The internal enables en_reg (regulator and core bias) and en_core (tail steered into the pair) come from the search logic and are driven into the analog blocks by sg13g2_buf_2 cells. The core, bank and varactor run from vreg. The buffers, prescaler and logic run from vdd.
+The internal enables en_reg (regulator, zt_bias and the tail filter's charge) and en_core (tail steered into the pair) come from the search logic and are driven into the analog blocks by sg13g2_buf_2 cells. The core, bank and varactor run from vreg. The buffers, prescaler and logic run from vdd.
 
 Operating conditions
 --------------------
@@ -127,7 +128,7 @@ All times are in cycles of ref_clk (6.4 ns).
    * - en through its synchroniser, en_reg asserted
      - 2
      - 13 ns
-   * - regulator, core bias, tail filter and dummy branch settle, then en_core
+   * - regulator, zt_bias and the tail filter (charged by a copy of iref) settle, then en_core
      - 32
      - 205 ns
    * - core start-up and buffer bias, then the first trial code (band[3] set)
@@ -151,7 +152,7 @@ A target outside the bank's range ends on code 0 or 15 with done asserted. If th
 Electrical characteristics
 --------------------------
 
-Minimum and maximum are taken over the corners tt (1.20 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C), with resistors and capacitors at their matching extremes, and over the spirals at their stated Q and at 70% of it where the row asks. Typical is tt with full Q. Every figure comes from the clean-clone CI run of 26 December 2026 at commit 7067c1c (``signoff run signoff/zambra_tank.toml``). The source column says what was simulated: "extracted core" means zt_osc as drawn and extracted, with the regulator, buffers, prescaler and kit drivers as transistors on their schematics and the spirals from their Greenhouse model; "model" means model/oscillator.py on block runs of the same netlists at the same corner.
+Minimum and maximum are taken over the corners tt (1.20 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C), with resistors and capacitors at their matching extremes, and over the spirals at their stated Q and at 70% of it where the row asks. Typical is tt with full Q. Every figure comes from the clean-clone CI run of 26 December 2026 at commit 8d75dae (``signoff run signoff/zambra_tank.toml``). The source column says what was simulated: "extracted core" means zt_osc as drawn and extracted, with zt_bias, the regulator, buffers, prescaler and kit drivers as transistors on their schematics and the spirals from their Greenhouse model; "model" means model/oscillator.py on block runs of the same netlists at the same corner.
 
 .. list-table::
    :header-rows: 1
@@ -164,9 +165,9 @@ Minimum and maximum are taken over the corners tt (1.20 V, 27 C), ss_hot (1.08 V
      - Limit
      - Source
    * - calibrated frequency error from 2.500 GHz, vctrl 0.6 V
-     - 0.02%
-     - 0.68%
-     - 1.14%
+     - 0.00%
+     - 0.50%
+     - 1.28%
      - at most 4%
      - extracted core, search in the loop
    * - held code
@@ -182,62 +183,62 @@ Minimum and maximum are taken over the corners tt (1.20 V, 27 C), ss_hot (1.08 V
      -
      - extracted core, search in the loop
    * - lowest band, code 15 at vctrl 0.2 V
-     - 2.156 GHz
-     - 2.204 GHz
-     - 2.239 GHz
+     - 2.155 GHz
+     - 2.207 GHz
+     - 2.245 GHz
      - at most 2.30 GHz
      - extracted core
    * - highest band, code 0 at vctrl 1.0 V
-     - 2.771 GHz
-     - 2.797 GHz
-     - 2.862 GHz
+     - 2.781 GHz
+     - 2.799 GHz
+     - 2.847 GHz
      - at least 2.70 GHz
      - extracted core
    * - overlap of adjacent bands
-     - 25.7 MHz
-     - 30.2 MHz
-     - 40.3 MHz
+     - 13.4 MHz
+     - 32.9 MHz
+     - 41.5 MHz
      - at least 0
      - extracted core
    * - differential tank swing, smaller of codes 0 and 15
-     - 0.466 V
-     - 0.844 V
-     - 1.124 V
+     - 0.498 V
+     - 0.877 V
+     - 1.149 V
      - at least 0.4 V peak
      - extracted core
    * - drain-source stress, pair, tail and bank devices
      -
-     - 1.253 V
-     - 1.491 V
+     - 1.389 V
+     - 1.475 V
      - at most 1.5 V
      - extracted core
    * - gate stress
      -
-     - 1.401 V
-     - 1.563 V
+     - 1.395 V
+     - 1.567 V
      - at most 1.65 V
      - extracted core
    * - start-up, en_core to 90% of the swing
-     - 5.1 ns
-     - 6.1 ns
-     - 8.7 ns
+     - 4.7 ns
+     - 6.2 ns
+     - 8.3 ns
      - at most 100 ns
      - extracted core
    * - buffer ready, en_core to full-swing ck_p
-     - 0.8 ns
-     - 3.4 ns
-     - 6.5 ns
+     - 0.7 ns
+     - 0.9 ns
+     - 6.0 ns
      - at most 100 ns
      - extracted core
    * - frequency change over vdd 1.08 to 1.32 V, held code
-     - 0.12 MHz
-     - 0.25 MHz
-     - 0.33 MHz
+     - 0.06 MHz
+     - 0.26 MHz
+     - 0.52 MHz
      - at most 1 MHz
      - extracted core
    * - supply current at 1.2 V, running, transistors
      -
-     - 2.62 mA
+     - 3.63 mA
      -
      - at most 10 mA
      - extracted core
@@ -248,57 +249,57 @@ Minimum and maximum are taken over the corners tt (1.20 V, 27 C), ss_hot (1.08 V
      -
      - flow power report, typical library, ref_clk 156.25 MHz, ck_div8 312.5 MHz
    * - spur from 10 mV of ripple at 1 MHz on vdd, pushing taken at 1 MHz
-     - -34.3 dBc
-     - -30.6 dBc
-     - -27.1 dBc
+     - -44.7 dBc
+     - -44.7 dBc
+     - -42.3 dBc
      - at most -26 dBc
      - model
    * - phase noise at 1 MHz offset, every term (estimate)
-     - -99.4 dBc/Hz
-     - -97.4 dBc/Hz
-     - -97.0 dBc/Hz
-     - at most -112 dBc/Hz (stretch, missed)
+     - -112.5 dBc/Hz
+     - -111.2 dBc/Hz
+     - -110.5 dBc/Hz
+     - at most -112 dBc/Hz (stretch, missed at tt and ss_hot)
      - model, Leeson and baseband terms from .noise
    * - model frequency against the transistors at the held code
-     - 0.12%
-     - 0.12%
-     - 0.56%
+     - 0.03%
+     - 0.33%
+     - 0.57%
      - at most 1%
      - model and extracted core
    * - pushing on vreg at 1 MHz, K_reg
-     - 259.6 MHz/V
-     - 301.8 MHz/V
-     - 399.4 MHz/V
+     - 39.3 MHz/V
+     - 40.4 MHz/V
+     - 50.8 MHz/V
      -
      - model bench, zt_osc with its spirals
    * - tail pushing, K_I (2 MHz, within 1% of 1 MHz)
-     - 53.2 MHz/mA
-     - 68.1 MHz/mA
-     - 76.9 MHz/mA
+     - 55.0 MHz/mA
+     - 66.1 MHz/mA
+     - 74.4 MHz/mA
      -
      - model bench, zt_osc with its spirals
    * - direct pushing from vdd at 1 MHz, K_dir
-     - 0.10 MHz/V
-     - 0.10 MHz/V
-     - 0.75 MHz/V
+     - 0.16 MHz/V
+     - 0.36 MHz/V
+     - 0.84 MHz/V
      -
      - model bench, vreg held
    * - regulator rejection at 1 MHz, loaded by zt_osc
-     - 30.8 dB
-     - 34.4 dB
-     - 37.5 dB
+     - 30.0 dB
+     - 34.0 dB
+     - 37.3 dB
      -
      - model bench
    * - regulator phase margin, worst load state
-     - 56.5 deg
-     - 62.0 deg
-     - 69.0 deg
+     - 52.9 deg
+     - 57.5 deg
+     - 65.2 deg
      - at least 45 deg
      - regulator with zt_osc as load
    * - regulator settling, en to 1% of vreg
-     - 57.9 ns
-     - 70.5 ns
-     - 87.1 ns
+     - 56.5 ns
+     - 81.7 ns
+     - 118.3 ns
      - at most 150 ns
      - regulator with zt_osc as load
    * - varactor span, vctrl 0.2 to 1.0 V
@@ -307,12 +308,18 @@ Minimum and maximum are taken over the corners tt (1.20 V, 27 C), ss_hot (1.08 V
      - 2.66 units
      - at least 1.75 bank units
      - extracted core, core held off
+   * - tail gate against its reference as en_core rises
+     - 0.39%
+     - 0.64%
+     - 0.90%
+     - at most 1%
+     - extracted core, search in the loop
 
-Under device mismatch at tt (8 fixed-seed samples) the band overlap stays at least 29.5 MHz and vreg within 4.6 mV of 17/12 of vref, and the prescaler divides by 8 at 1.5 and 3.3 GHz in every sample. At ff_cold with full Q, mismatch takes the drain-source stress above 1.5 V in four of eight samples, up to 1.520 V (``make mismatch-stress``, outside CI). That case is unmet and stands in signoff/pending.
+Under device mismatch at tt (8 fixed-seed samples) the band overlap stays at least 32.6 MHz and vreg within 3.4 mV of 17/12 of vref, and the prescaler divides by 8 at 1.5 and 3.3 GHz in every sample. At ff_cold with full Q, mismatch takes the drain-source stress above 1.5 V in four of eight samples, up to 1.546 V (``make mismatch-stress``, outside CI). That case is unmet and stands in signoff/pending.
 
-The calibration resolves one count of the 32-cycle window (1.56% of 2.5 GHz) and one band step, so the held code can sit one step either side of 2.5 GHz, depending on the phase of the window against ck_div8. The model gives code 6 at every corner for one phase and code 7 for the other.
+The calibration resolves one count of the 32-cycle window (1.56% of 2.5 GHz) and one band step, so the held code can sit one step either side of 2.5 GHz, depending on the phase of the window against ck_div8. The model holds code 6 at every corner.
 
-The frequency follows the amplitude, so slow disturbances of vreg and of the tail current become frequency modulation. The table gives the responses at 1 MHz and the baseband noise at each corner, at the held code 6 with full Q, from the model bench on the extracted core. The pushing on vreg at 1 MHz is 1.13 to 1.17 times its static value, because the varactor's gate bias follows a slow step but not a 1 MHz one.
+The frequency follows the amplitude, so slow disturbances of vreg and of the tail current become frequency modulation. The table gives the responses at 1 MHz and the baseband noise at each corner, at the held code 6 with full Q, from the model bench on the extracted core. The pushing on vreg at 1 MHz is 0.24 to 0.63 times its static value, because the quiet node that feeds the steering gate and the bank's switch drive follows a slow step of vreg but not a 1 MHz one, and what is left reaches the tank through the centre taps.
 
 .. list-table::
    :header-rows: 1
@@ -324,52 +331,52 @@ The frequency follows the amplitude, so slow disturbances of vreg and of the tai
      - ss_cold
      - ff_cold
    * - K_reg (MHz/V)
-     - 301.8
-     - 265.3
-     - 399.4
-     - 259.6
+     - 40.4
+     - 39.3
+     - 48.6
+     - 50.8
    * - static K_reg (MHz/V)
-     - -266.0
-     - -226.4
-     - -346.6
-     - -225.2
+     - -95.2
+     - -102.0
+     - -200.5
+     - -80.4
    * - K_I (MHz/mA)
-     - 68.1
-     - 57.9
-     - 76.9
-     - 53.2
+     - 66.1
+     - 58.9
+     - 74.4
+     - 55.0
    * - K_dir (MHz/V)
-     - 0.10
-     - 0.46
-     - 0.75
-     - 0.42
+     - 0.36
+     - 0.16
+     - 0.37
+     - 0.84
    * - tail current noise (pA/sqrt(Hz))
-     - 203.8
-     - 177.3
-     - 170.3
-     - 227.3
+     - 29.9
+     - 27.6
+     - 24.3
+     - 31.4
    * - vreg noise (nV/sqrt(Hz))
-     - 42.9
-     - 51.1
-     - 37.7
-     - 34.5
+     - 43.2
+     - 51.5
+     - 37.9
+     - 34.7
    * - phase noise, Leeson term (dBc/Hz)
-     - -116.7
-     - -114.5
-     - -117.1
-     - -119.5
+     - -113.8
+     - -112.6
+     - -115.4
+     - -115.8
    * - phase noise, vreg term (dBc/Hz)
-     - -100.8
-     - -100.4
-     - -99.5
-     - -104.0
+     - -118.2
+     - -116.9
+     - -117.7
+     - -118.1
    * - phase noise, tail term (dBc/Hz)
-     - -100.2
-     - -102.8
-     - -100.7
-     - -101.4
+     - -117.1
+     - -118.8
+     - -117.9
+     - -118.3
 
-The phase noise is an estimate. ngspice has no periodic noise analysis, so the Leeson term's noise factor comes from .noise of the core at 16 frozen phases of the driven cycle, weighted by the tank's sensitivity, and the baseband terms from .noise of the tail current and of vreg turned into frequency by K_I and K_reg. The bench's vdd carries no noise. Flicker noise is not modelled, so the curve starts at 1 MHz. K_dir at tt lies near the measurement's floor of about 0.07 MHz/V and is a bound.
+The phase noise is an estimate. ngspice has no periodic noise analysis, so the Leeson term's noise factor comes from .noise of the core at 16 frozen phases of the driven cycle, weighted by the tank's sensitivity, and the baseband terms from .noise of the tail current and of vreg turned into frequency by K_I and K_reg. The bench's vdd carries no noise. Flicker noise is not modelled, so the curve starts at 1 MHz. K_dir lies within a few times the measurement's floor of about 0.07 MHz/V.
 
 Search logic
 ------------
@@ -416,7 +423,7 @@ Curves
 
 .. figure:: phase_noise.png
 
-   Phase noise against offset at the model's held code, every term at each corner (left) and each term at tt (right). This is an estimate from .noise, Leeson's term with the tail's and vreg's noise through the 1 MHz responses, not a periodic noise analysis. CI run of 26 December 2026 at commit 7067c1c.
+   Phase noise against offset at the model's held code, every term at each corner (left) and each term at tt (right). This is an estimate from .noise, Leeson's term with the tail's and vreg's noise through the 1 MHz responses, not a periodic noise analysis. CI run of 26 December 2026 at commit 8d75dae.
 
 Layout
 ------

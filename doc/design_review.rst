@@ -1,7 +1,7 @@
 Design review
 =============
 
-Cases R1 to R10 are the findings of the design review of the plan, worked out on the kit's data before any circuit was drawn. Cases C1 to C3 come from a second reading of the plan and the specification, in which nothing was simulated; each was then checked here with the shortest bench that shows it, as the last column says. Cases D1 to D6 come from a review of the first landing on the schematic, and L1 to L5 from a reading of the plan for drawing and extracting zt_osc. Cases X1 and X2 were found by the crossing runs. Cases E1 to E3 come from a review of the drawn core, and M1 to M5 from a reading of the plan for the model, the logic's benches and the flow. Cases F1 to F5 come from a review of the whole circuit once the specification was met, which found that the frequency follows the amplitude, and N1 to N5 from a reading of the plan that cuts those paths. The fixes are in the design, and every serious case has a bench figure or a row that covers it, or stands on the pending list while its part is not built.
+Cases R1 to R10 are the findings of the design review of the plan, worked out on the kit's data before any circuit was drawn. Cases C1 to C3 come from a second reading of the plan and the specification, in which nothing was simulated; each was then checked here with the shortest bench that shows it, as the last column says. Cases D1 to D6 come from a review of the first landing on the schematic, and L1 to L5 from a reading of the plan for drawing and extracting zt_osc. Cases X1 and X2 were found by the crossing runs. Cases E1 to E3 come from a review of the drawn core, and M1 to M5 from a reading of the plan for the model, the logic's benches and the flow. Cases F1 to F5 come from a review of the whole circuit once the specification was met, which found that the frequency follows the amplitude, and N1 to N5 from a reading of the plan that cuts those paths. Cases G1 to G4 come from the review of that step's first landing. The fixes are in the design, and every serious case has a bench figure or a row that covers it, or stands on the pending list while its part is not built.
 
 .. list-table::
    :header-rows: 1
@@ -156,7 +156,7 @@ Cases R1 to R10 are the findings of the design review of the plan, worked out on
      - With about 28 dB of rejection at 1 MHz, a circuit slip on vreg must push by some 240 MHz/V before the spur row fails, and a plan that takes the direct pushing from the buffers alone misses a direct path from vdd into the tank, such as the steering gate wired to the vdd-level en_core.
      - serious
      - K_dir is taken from the spirals, zt_osc, buffers and kit drivers with vreg held by a source (with the prescaler too until N5), and K_reg from zt_osc's own vreg pin moved with the centre taps. The planted slip draws the steering gate onto en_core in the layout.
-     - model bench (k_dir_1mhz_mhz_v, k_reg_1mhz_mhz_v, h_reg_db, spur_dbc); fault steering_gate_vdd, drawn in the schematic and the layout, which takes the spur to -15.6 dBc at ss_cold and -16.4 dBc at ss_hot
+     - model bench (k_dir_1mhz_mhz_v, k_reg_1mhz_mhz_v, h_reg_db, spur_dbc); fault steering_gate_vdd, drawn in the schematic and the layout, which took the spur to -15.6 dBc at ss_cold and -16.4 dBc at ss_hot, and now takes the row spur_ss_cold to -18.0 dBc
    * - M2
      - A frequency from the core-off capacitance plus a driven capacitance of the whole cell counts the pair's capacitance twice (about 8% in frequency), and 1/(2 pi sqrt(LC)) ignores the spirals' series loss (0.26 to 0.37%).
      - serious
@@ -180,58 +180,78 @@ Cases R1 to R10 are the findings of the design review of the plan, worked out on
    * - F1
      - The spur used a static K_reg. At the ripple's frequency the slow nodes (the varactor's gate bias through 30 kOhm) no longer follow, so the pushing at 1 MHz is larger than the static figure and the locked spur row rested on a number that the ripple never sees.
      - serious
-     - The model bench takes K_reg from a run of zt_osc with its spirals in which vreg carries a 10 mV, 1 MHz sine, the frequency read cycle by cycle and its 1 MHz component fitted over a whole period once the swing has settled, and K_dir likewise with 50 mV at 1 MHz on vdd and vreg held. The spur uses both. On today's design K_reg at 1 MHz reads 259.6 to 399.4 MHz/V, 1.13 to 1.17 times the static figure, and the spur -27.1 dBc at ss_cold, inside the specification's -26 dBc by 1.1 dB. The project's spur_margin row (-36 dBc) is missed at every corner.
+     - The model bench takes K_reg from a run of zt_osc with its spirals in which vreg carries a 10 mV, 1 MHz sine, the frequency read cycle by cycle and its 1 MHz component fitted over a whole period once the swing has settled, and K_dir likewise with 50 mV at 1 MHz on vdd and vreg held. The spur uses both. Before the cuts of N2 and F3, K_reg at 1 MHz read 259.6 to 399.4 MHz/V, 1.13 to 1.17 times the static figure, and the spur -27.1 dBc at ss_cold, inside the specification's -26 dBc by 1.1 dB. After them K_reg reads 39.3 to 50.8 MHz/V and the spur -42.3 to -44.7 dBc, so the project's spur_margin row (-36 dBc) is met at every corner.
      - model bench (k_reg_1mhz_mhz_v, k_reg_static_mhz_v, k_dir_1mhz_mhz_v, spur_dbc); spur row; spur_margin in signoff/pending; pytest of the FM fit with known deviation and phase
    * - F2
      - The phase-noise estimate left out its largest terms, the tail's current noise and vreg's noise turned into frequency at baseband, and the stretch row read met on the carrier's noise alone.
      - serious
-     - The model bench takes the tail's current noise (.noise of zt_osc with both tank nodes held at vreg, core on) and vreg's noise (.noise of the regulator loaded by the spirals and zt_osc, vref through its 10 kOhm) and adds S_f/(2 f_m^2) for each to the Leeson curve, every term printed apart. On today's design the total at 1 MHz is -96.97 to -99.42 dBc/Hz, so the specification's stretch row now reads missed. vdd carries no noise in the bench.
+     - The model bench takes the tail's current noise (.noise of zt_osc with both tank nodes held at vreg, core on) and vreg's noise (.noise of the regulator loaded by the spirals and zt_osc, vref through its 10 kOhm) and adds S_f/(2 f_m^2) for each to the Leeson curve, every term printed apart. Before the cuts the total at 1 MHz was -96.97 to -99.42 dBc/Hz. After them it is -110.5 to -112.5 dBc/Hz, with the Leeson term at -112.6 to -115.8 and the vreg and tail terms at -116.9 to -118.8 each, so the specification's stretch row (-112) is met at ss_cold and ff_cold and missed at tt and ss_hot. vdd carries no noise in the bench.
      - model bench (phase_noise_leeson_dbc_hz, phase_noise_vreg_dbc_hz, phase_noise_tail_dbc_hz, phase_noise_dbc_hz); stretch rows phase_noise and phase_noise_tt; pytest of the S_f/(2 f_m^2) conversion
    * - F3
      - Half of K_reg does not pass through the tail's reference, so a quiet reference alone cannot reach the 30 MHz/V budget.
      - serious
-     - The tail's reference moves to zt_bias, which is built and meets its rows on its own bench. The other paths were found by runs that move one at a time to a quiet source (below): after the tail's reference (196 to 203 MHz/V) come the bank's switch drive (98 and 208 MHz/V at tt and ss_cold), the steering inverter (93 and 105 MHz/V, which acts through the tail's drain) and the centre taps (81 and 88 MHz/V). zt_osc does not yet take iref, and no path is cut yet.
+     - The tail's reference moves to zt_bias, and the steering inverter and the bank's switch drive move to a quiet node filtered from vreg through 70 kOhm and 30 pF. The paths were found by runs that move one at a time to a quiet source (below): after the tail's reference (196 to 203 MHz/V) come the bank's switch drive (98 and 208 MHz/V at tt and ss_cold), the steering inverter (93 and 105 MHz/V, which acts through the tail's drain) and the centre taps (81 and 88 MHz/V). With the three cuts in the design, K_reg at 1 MHz reads 39.3 to 50.8 MHz/V on the extracted core.
      - split runs below (schematic, outside CI); pushing_1mhz stretch row; signoff/pending
    * - F4
      - The amplitude window is wide and uncontrolled, and the drain-source stress reaches 1.520 V under mismatch at ff_cold.
      - serious
-     - Amplitude control is the next step. No device of zt_osc changed in this step, so the stress rows keep their figures.
+     - Amplitude control is the next step. The tail now follows iref, and zt_bias's sense resistor is 2.8% longer than first drawn, so the nominal stress at ff_cold with full Q fell from 1.491 to 1.475 V. Under mismatch iref's own spread now adds to the core's, and the worst of 8 samples rose from 1.520 to 1.546 V.
      - stress rows; stress_mismatch_ff_cold in signoff/pending
    * - F5
      - The CI budget depends on the host, and every step of a calibration run sat at the 10 ps ceiling, including the 235 ns before en_core.
      - moderate
-     - The calibration run leaves its steps to the error control until 235 ns and restores the 10 ps ceiling before en_core, and fails if en_core rises earlier. On a 350 ns profile at tt and ss_cold the frequency moved by 0.0014% and the swing by 0.2 mV, and a whole calibration at tt held the same code with 14 to 17% less CPU. In the clean-clone CI run at commit 7067c1c the eight calibration runs took 411 to 527 s each, against 10 CPU minutes a run, and the whole CI 216 CPU minutes and 46:45. The start phase stays at 16 reference cycles, because the startup row allows the core 100 ns and the search bench holds a case that starts 80 ns late. The bias phase stays at 32 cycles until the new tail filter's run at ss_cold sets it.
+     - The calibration run leaves its steps to the error control until 235 ns and restores the 10 ps ceiling before en_core, and fails if en_core rises earlier. On a 350 ns profile at tt and ss_cold the frequency moved by 0.0014% and the swing by 0.2 mV, and a whole calibration at tt held the same code with 14 to 17% less CPU. In the clean-clone CI run at commit 7067c1c the eight calibration runs took 411 to 527 s each, against 10 CPU minutes a run, and the whole CI 216 CPU minutes and 46:45. The start phase stays at 16 reference cycles, because the startup row allows the core 100 ns and the search bench holds a case that starts 80 ns late. The bias phase stays at 32 cycles (205 ns). On the schematic the tail gate settled within 1% of its level at en_core 104 ns after en_reg at ss_cold and 123 ns after it at ss_hot, so 32 cycles leave about 80 ns.
      - README CPU table; ci_budget in signoff/pending
    * - N1
      - A bias block whose current moves 1% for 100 mV on vdd would push 11 MHz/V straight from vdd at 1 MHz, past the supply row, and a static K_dir would not see it.
      - serious
-     - zt_bias holds iref within 0.1% for 100 mV on vdd and 0.25% for 100 mV on vreg, at DC and at 1 MHz, and K_dir is taken at 1 MHz. Runs that carry the tail will include zt_bias once zt_osc takes iref.
+     - zt_bias holds iref within 0.1% for 100 mV on vdd and 0.25% for 100 mV on vreg, at DC and at 1 MHz, and K_dir is taken at 1 MHz. zt_osc now takes iref, and every run that carries the tail holds zt_bias, on the bench's own vdd where the deck has one.
      - bias bench (vdd_shift_pct, vreg_shift_pct, phase_margin_deg) and rows bias_vdd_rejection, bias_vreg_rejection, bias_phase_margin; model bench (k_dir_1mhz_mhz_v)
    * - N2
      - The tail device's own noise (25 pA/sqrt(Hz) at 1 MHz) is 2 Hz/sqrt(Hz) of frequency noise at 80 MHz/mA, above the 1.5 Hz/sqrt(Hz) budget before any other source.
      - serious
-     - K_I is budgeted at 40 MHz/mA. The split runs below find the pair's own capacitance, which grows with the swing, the largest share (about -74 to -81 MHz/mA of -91 at tt on the schematic), while the varactor opposes it. A pair of half the width took K_I to 54 MHz/mA at tt and raised the pair's drain-source peak by 45 mV at ff_cold, so it waits for amplitude control. The larger tail device is not built yet.
+     - K_I is budgeted at 40 MHz/mA. The split runs below find the pair's own capacitance, which grows with the swing, the largest share (about -74 to -81 MHz/mA of -91 at tt on the schematic), while the varactor opposes it. A pair of half the width took K_I to 54 MHz/mA at tt and raised the pair's drain-source peak by 45 mV at ff_cold, so it waits for amplitude control. The tail is now 16 units of 80/1 um, four times its earlier area, and delivers 24.3 to 31.4 pA/sqrt(Hz) at 1 MHz, so tail_fm_noise reads 1.63 to 1.97 Hz/sqrt(Hz) against 1.5 with K_I at 55.0 to 74.4 MHz/mA.
      - model bench (k_tail_2mhz_mhz_ma, tail_fm_noise_hz_rthz); stretch rows tail_pushing_1mhz and tail_fm_noise; signoff/pending
    * - N3
      - A planted slip that returns the tail's reference to vreg cannot fail the spur row, because the tail's filter also keeps the ripple off the gate.
      - serious
-     - The planted slip returns the tail's filter capacitor to vreg instead of vss, drawn in the layout, and fails a short bench's row on the tail current's response to vreg. It comes with the new filter, which is not built yet.
-     - signoff/pending (fault tail_filter_vreg)
+     - The planted slip returns the tail's filter capacitor to vreg instead of vss, in the schematic and drawn in the layout, and fails the tail bench's row tail_vreg_response. That bench holds the tank nodes still, so it reads the tail current's response to vreg through the tail's gate and bias alone (0.048 to 0.075 mA/V), against a limit of 0.25 mA/V, the tail's third of the 30 MHz/V pushing budget over the 40 MHz/mA tail budget. With the slip it reads 0.39 to 0.69 mA/V.
+     - tail bench (tail_response_ma_v) and row tail_vreg_response; fault tail_filter_vreg
    * - N4
      - A filter capacitor large enough for the noise budget cannot be charged by iref alone within the bias phase, so the core would start short of its tail current.
      - serious
-     - The capacitor is charged during the bias phase by a follower or a scaled copy of iref, and the bias phase comes from a run at ss_cold with the drawn capacitor. zt_bias alone settles within 64 to 127 ns of en with vreg already up. The filter is not built yet.
-     - signoff/pending (tail filter)
+     - A copy of four times iref into four reference units holds a node at the reference's level, and a switch joins it to the 40 pF filter until en_core. The switch sits at 0.3 to 0.37 V, so its gate comes from an inverter of en_core supplied from en, 1.2 V in the bias phase. The copy runs on in operation, so the open switch sees no voltage and leaks nothing through the 500 kOhm. The calibration bench prints the tail gate's error at en_core, 0.32 to 0.90% against 1% on the extracted core, and the bias phase stays at 32 cycles (F5).
+     - calibration bench (tail_gate_error_pct) and row tail_gate_at_core
    * - N5
      - The 1 MHz runs and their rerun by the spur fault take CI past its CPU budget.
      - serious
-     - One 1 MHz run was timed first: 174.6 s at a 10 ps ceiling, 344 s at 5 ps (0.02% apart) and 97.9 s at 20 ps (3.7% high), so the runs keep 10 ps. The tail's current rides at 2 MHz in the vreg run and is fitted jointly, which read K_reg within 0.6% and K_I within 1% of separate 1 MHz runs at every corner. K_dir's run leaves out the prescaler, its reset inverter and the ck_div8 wire, which reach the tank only through the buffer's load. It read within 2.2% of the whole top level at every corner (0.101 against 0.101 MHz/V at tt, where both sit near the measurement's floor of 0.07 MHz/V) for 307 to 324 s of CPU against 427 to 433 s. The calibration's time before en_core runs under error control (F5).
+     - One 1 MHz run was timed first: 174.6 s at a 10 ps ceiling, 344 s at 5 ps (0.02% apart) and 97.9 s at 20 ps (3.7% high), so the runs keep 10 ps. The tail's current rides at 2 MHz in the vreg run and is fitted jointly, which read K_reg within 0.6% and K_I within 1% of separate 1 MHz runs at every corner. K_dir's run leaves out the prescaler, its reset inverter and the ck_div8 wire, which reach the tank only through the buffer's load. It read within 2.2% of the whole top level at every corner (0.101 against 0.101 MHz/V at tt, where both sit near the measurement's floor of 0.07 MHz/V) for 307 to 324 s of CPU against 427 to 433 s. The calibration's time before en_core runs under error control (F5). The vdd run now goes beside the model bench's other runs, each with its own rusage, so a corner's bench takes about the vdd run's time, and the calibration, start-up and supply decks use KLU after a comparison with the default solver gave the same figures at the four corners.
      - README CPU table; ci_budget in signoff/pending
    * - X2
      - At fast_hot_low (ff, 1.08 V, 85 C) zt_bias's iref moves 0.171% for 100 mV on vdd, against 0.1%, because the master's cascode keeps only 0.14 to 0.22 V above the 0.6 V sense node.
      - moderate
-     - Not fixed. A mirror and cascodes twice as wide read 0.156% and cost the loop margin at ff_cold. The case is kept as a row.
-     - row bias_vdd_rejection_fast_hot_low, in signoff/pending; crossing runs (doc/crossings.rst)
+     - A mirror and cascodes twice as wide read 0.156% and cost the loop margin at ff_cold, so the mirror became 1:1 with 0.1 V of degeneration, and the copy's cascode takes its gate from a replica one source-gate voltage below the sense node. The row now reads 0.065%.
+     - row bias_vdd_rejection_fast_hot_low; crossing runs (doc/crossings.rst)
+   * - G1
+     - zt_bias's noise is its mirror's. The master of the 1:8 mirror gave 69% of the 18.6 pA/sqrt(Hz) at 1 MHz, because the loop holds the sense current and the copy repeats the master's own noise eight times over, so the tail would see about 300 pA/sqrt(Hz) before any filter.
+     - serious
+     - The mirror is 1:1, so the sense branch carries all of iref, and 1.07 kOhm degeneration resistors replace most of the devices' noise. zt_bias delivers 5.4 to 6.5 pA/sqrt(Hz). The tail filter (500 kOhm, 40 pF) then leaves its own resistor's noise, and the tail's current noise at 1 MHz reads 24.3 to 31.4 pA/sqrt(Hz), against 170 to 227 before.
+     - bias bench (noise_1mhz_pa_rthz); model bench (tail_noise_pa_rthz); stretch row tail_fm_noise
+   * - G2
+     - The runs behind F1 read K_reg at 1 MHz 10 to 20% high. Longer runs fitted over four one-period windows agree with the model bench within 1.3%.
+     - none (a correction of F1)
+     - No fix. The model bench's 1 MHz figures stand.
+     - not applicable
+   * - G3
+     - The spur_margin row needs K_reg x abs(H_reg) + K_dir at most 3.17 MHz/V at every corner, about 94 MHz/V of K_reg at ss_hot and 120 at ss_cold with the rejection of that landing, not 30 MHz/V as the pending list said.
+     - moderate
+     - Three attempts were recorded, each adding a cut to the one before, on the schematic with the extracted wiring capacitance of the tank nodes added (model bench at tt, with the quiet node then at 200 kOhm and 10 pF and the first sense resistor of zt_bias): the tail's reference from zt_bias took K_reg to 155.2 MHz/V and the spur to -35.7 dBc, the steering inverter on a quiet node to 89.6 MHz/V and -40.2 dBc, and the bank's switch drive on the same node to 41.3 MHz/V and -44.5 dBc. On the extracted core the row is met at every corner (-42.3 to -44.7 dBc).
+     - model bench (k_reg_1mhz_mhz_v, spur_dbc); rows spur_margin and spur_ss_cold
+   * - G4
+     - CI doubled, to 216 to 231 CPU minutes and 46:45 to 50:33. The spur fault reran the whole model bench at four corners after the main run, 42% of the wall time with the other faults.
+     - serious
+     - The steering fault aims at spur_ss_cold, the specification's spur row at ss_cold alone, which holds the least margin, so its rerun is one corner. The model bench runs its vdd run beside the others, and three decks use KLU (N5). The clean-clone figures are in the README's CPU table.
+     - README CPU table; fault steering_gate_vdd on row spur_ss_cold; ci_budget in signoff/pending while over
 
 Paths from amplitude to frequency
 ---------------------------------
@@ -308,6 +328,80 @@ The figures of cases F1 and F2 on the design before any cut come from the model 
      - -97.0
      - -99.4
 
+The same figures after the cuts of this step come from the model bench in the clean-clone CI run of 26 December 2026 at commit 8d75dae, on the extracted zt_osc with zt_bias and the other blocks on their schematics, at full Q and the held code 6. They are model figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure at 1 MHz, after the cuts
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - K_reg (MHz/V)
+     - 40.4
+     - 39.3
+     - 48.6
+     - 50.8
+   * - static K_reg (MHz/V)
+     - -95.2
+     - -102.0
+     - -200.5
+     - -80.4
+   * - K_I (MHz/mA)
+     - 66.1
+     - 58.9
+     - 74.4
+     - 55.0
+   * - K_dir (MHz/V)
+     - 0.36
+     - 0.16
+     - 0.37
+     - 0.84
+   * - regulator rejection (dB)
+     - 34.0
+     - 30.0
+     - 33.0
+     - 37.3
+   * - spur (dBc)
+     - -44.7
+     - -43.0
+     - -42.7
+     - -42.3
+   * - tail current noise (pA/sqrt(Hz))
+     - 29.9
+     - 27.6
+     - 24.3
+     - 31.4
+   * - vreg noise (nV/sqrt(Hz))
+     - 43.2
+     - 51.5
+     - 37.9
+     - 34.7
+   * - phase noise, Leeson term (dBc/Hz)
+     - -113.8
+     - -112.6
+     - -115.4
+     - -115.8
+   * - phase noise, vreg term (dBc/Hz)
+     - -118.2
+     - -116.9
+     - -117.7
+     - -118.1
+   * - phase noise, tail term (dBc/Hz)
+     - -117.1
+     - -118.8
+     - -117.9
+     - -118.3
+   * - phase noise, every term (dBc/Hz)
+     - -111.2
+     - -110.5
+     - -112.1
+     - -112.5
+
+The static K_reg is now the larger figure, because the quiet node follows a slow step of vreg and not a 1 MHz ripple. The Leeson term rose by 1.7 to 3.7 dB with the new tail and its filter. Its cause was not traced, and it now sets the phase noise at every corner.
+
 The runs behind cases F1 and N2 read K_reg at 1 MHz as 1.25 to 1.4 times the static figure and K_I near 80 MHz/mA at tt. The model bench reads 1.13 to 1.17 times and 68 MHz/mA. The decks of those runs are not in the project, so the difference was not traced.
 
 The shares below come from transient runs of the schematic of zt_osc with its spirals and both buffers, code 6, vctrl 0.6 V, full Q, vreg at 0.85 V behind 2 Ohm and its decoupling, and a 1 MHz sine of 10 mV on vreg or of 40 uA drawn from the pair's common source. The frequency was read cycle by cycle and fitted as in the model bench. The decks were kept outside the project. The schematic lacks the extracted wiring capacitance and runs near 2.86 GHz, so its K values are larger than the extracted core's and show the trend only.
@@ -368,7 +462,9 @@ For K_reg one path at a time was moved to a quiet 0.85 V source, each added to t
      - 81
      - 88
 
-The steering inverter's share acts through the tail. A 10 mV rise of the steering gate lifts the tail's drain by 5.9 mV and its current by 8.4 uA at tt, which accounts for 77 of its 93 MHz/V, so it stays after zt_bias takes the reference. Two cuts were tried on the schematic. A pair of half the width, with the trim capacitors raised to keep the tank's capacitance, took K_I to -54.1 and -51.4 MHz/mA and K_reg to 280 and 329 MHz/V, but lowered the common source by 36 to 38 mV and raised the pair's drain-source peak at ff_cold by 45 mV, so it waits for amplitude control. The bank's switch drive fed from vreg through 500 kOhm and a 60 by 60 um MIM capacitor took K_reg to 332 and 347 MHz/V with the frequency and swing unchanged. Its droop when bit 3 switches and the resistor's noise were not checked. Neither cut is in the design.
+The steering inverter's share acts through the tail. A 10 mV rise of the steering gate lifts the tail's drain by 5.9 mV and its current by 8.4 uA at tt, which accounts for 77 of its 93 MHz/V, so it stays after zt_bias takes the reference. Two cuts were tried on the schematic. A pair of half the width, with the trim capacitors raised to keep the tank's capacitance, took K_I to -54.1 and -51.4 MHz/mA and K_reg to 280 and 329 MHz/V, but lowered the common source by 36 to 38 mV and raised the pair's drain-source peak at ff_cold by 45 mV, so it waits for amplitude control. The bank's switch drive fed from vreg through 500 kOhm and a 60 by 60 um MIM capacitor took K_reg to 332 and 347 MHz/V with the frequency and swing unchanged. The pair's cut is not in the design.
+
+The design now holds the other cuts. The steering inverter and the bank's four drive inverters run from a quiet node filtered from vreg through 70 kOhm and 30 pF (a thin-oxide NMOS), bypassed while the core is off. The capacitor's gate leakage holds the node 5 to 21 mV below vreg, and a change from code 0 to 15 takes the switch gates' charge from it and dips it by 7 mV, which recovers over about 2 us. With 10 pF the dip was 21 mV and cost 32 mV of swing at ss_hot with 70% Q (osc bench, schematic). The resistor's noise reaches the node through the same filter, about 3 nV/sqrt(Hz) at 1 MHz.
 
 Series resistance of the tank paths
 -----------------------------------

@@ -104,13 +104,20 @@ Tail reference noise through its mirror
    The first zt_bias delivered 16.6 to 20.8 pA/sqrt(Hz) at 1 MHz, two thirds of it from the master of its 1:8 mirror, whose own noise the loop holds on the sense branch and the copy repeats eight times over. The 1:1 mirror above carries all of iref in the sense branch and replaces most of the devices' noise by that of 1.07 kOhm degeneration resistors, and delivers 5.4 to 6.5 pA/sqrt(Hz) at the four corners and 7.3 at fast_hot_low (bias bench, schematic).
 
 Charge switch off at ss_cold
-   The tail filter's charge switch sits at 0.3 to 0.37 V. With its gate driven to vreg through the core's enable inverter, its gate-source voltage at ss_cold was about 0.5 V with the body effect, so the switch barely conducted and the tail gate reached only 91% of the reference's level by en_core (charge bench at ss_cold, schematic). A p-channel switch on the inverted signal was no better at that level. The switch is now driven by an inverter of en_core that is supplied from en itself, which gives 1.2 V in the bias phase and ground once the core runs, and the tail gate sits within 0.31 to 0.88% of the reference at en_core at the four corners (schematic).
+   The tail filter's charge switch sits at 0.3 to 0.37 V. With its gate driven to vreg through the core's enable inverter, its gate-source voltage at ss_cold was about 0.5 V with the body effect, so the switch barely conducted and the tail gate reached only 91% of the reference's level by en_core (charge bench at ss_cold, schematic). A p-channel switch on the inverted signal was no better at that level. The switch is now driven by an inverter of en_core that is supplied from en itself, which gives 1.2 V in the bias phase and ground once the core runs, and the tail gate sits within 0.31 to 0.88% of the reference at en_core at the four corners (schematic), 0.39 to 0.90% on the extracted core.
 
 Filter resistor as a leakage sense
    A first charge path dumped the copy of iref to ground once the core ran, so its switch held the full tail-gate voltage while open. The switch's subthreshold leakage then flowed through the 500 kOhm filter resistor, and the tail gate settled 1.5% below the reference at ss_hot (operating point, schematic). The copy now runs in operation too, so the open switch sees almost no voltage, and the tail's pull-down is 1 um long.
 
 Regulator margin with a current-source load
-   Once the tail took its reference from zt_bias and its steering gate from the quiet node, the core stopped drawing a current that moves with vreg, and the regulator lost the damping that this conductance gave its output pole. With the pair on, its phase margin at ff_cold fell from about 57 deg to 49.2 deg (regulator bench, schematic). The decoupling capacitor went from 9.6 to 2.6 pF, which gave 54.4 to 66.5 deg with unchanged rejection at 1 MHz and settling within 118 ns.
+   Once the tail took its reference from zt_bias and its steering gate from the quiet node, the core stopped drawing a current that moves with vreg, and the regulator lost the damping that this conductance gave its output pole. With the pair on, its phase margin at ff_cold fell from about 57 deg to 49.2 deg (regulator bench, schematic). The decoupling capacitor went from 9.6 to 2.6 pF, which gave 54.4 to 66.5 deg with unchanged rejection at 1 MHz and settling within 118 ns (52.9 to 65.2 deg with the extracted core as load).
 
 Tail current through the steering gate
-   With its reference filtered, the tail current still moved by 0.92 to 1.03 mA per volt of vreg at 1 MHz with the tank nodes held still (tail bench, schematic). The steering switch runs in triode with its gate at vreg, so vreg set its on-resistance and with it the tail's drain, and the tail in weak inversion has an output conductance near 1 mA/V from drain-induced barrier lowering. Twice the switch width and a 2 um tail each took off less than a third. The steering inverter and the bank's switch drive now run from a quiet node filtered from vreg through 200 kOhm and 10 pF, and the response fell to 0.048 to 0.075 mA/V.
+   With its reference filtered, the tail current still moved by 0.92 to 1.03 mA per volt of vreg at 1 MHz with the tank nodes held still (tail bench, schematic). The steering switch runs in triode with its gate at vreg, so vreg set its on-resistance and with it the tail's drain, and the tail in weak inversion has an output conductance near 1 mA/V from drain-induced barrier lowering. Twice the switch width and a 2 um tail each took off less than a third. The steering inverter and the bank's switch drive now run from a quiet node filtered from vreg through 200 kOhm and 10 pF, and the response fell to 0.048 to 0.075 mA/V (0.046 to 0.074 mA/V on the extracted core).
+
+Swing lost to the quiet node
+   With 10 pF on the quiet node, the step from code 0 to 15 took the switch gates' charge from it and left it 21 mV low for microseconds, so the bank's switches ran with less drive and the swing at ss_hot with 70% Q fell from 0.559 to 0.527 V (osc bench, schematic). The node now has 30 pF behind 70 kOhm, with the same time constant and about the same leakage drop, and the dip is 7 mV (0.547 V).
+
+Model bench lines split by ngspice's notes
+   When the model bench began to run its vdd run beside the others, it sent ngspice's stdout and stderr to one file to read each run's own CPU time. ngspice writes its gmin-stepping notes to stderr unbuffered and its printed values to stdout in blocks, so a note landed inside "noise_phase6 = ..." and the bench failed at ss_hot with no value for that line. stdout and stderr now go to separate files, which are joined after the run, and a test with a stand-in ngspice holds the case.
+

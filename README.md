@@ -6,13 +6,15 @@ zambra-tank is a self-calibrating 2.5 GHz LC oscillator for the clock unit of an
  vdd ──┬──────────────────────────────┬───────────────┬────────────┐
        │  zt_regulator                │               │            │
  vref ─┤  5T OTA ── PMOS pass ── vreg ┤               │            │
-       │  rppd divider, decoupling    │ centre taps   │            │
-       └──────────────┬───────────────┘               │            │
-              zt_spiral x2 (model)                    │            │
-        outp ─────────┴──────── outn                  │            │
-          │  zt_osc (drawn): pair, tail mirror,       │            │
-          │  RC filter, 4-bit cap_cmim bank, SVaricap │            │
-          │  pair (well at vctrl)                     │            │
+   │   │  rppd divider, decoupling    │ centre taps   │            │
+   │   └──────────────┬───────────────┘               │            │
+   │          zt_spiral x2 (model)                    │            │
+   │    outp ─────────┴──────── outn                  │            │
+   │      │  zt_osc (drawn): pair, tail mirror with   │            │
+   │      │  500 kOhm / 40 pF filter and its charge   │            │
+   └─ zt_bias ── iref ──►  copy, quiet node for the   │            │
+          │  steering and bank drive, 4-bit cap_cmim  │            │
+          │  bank, SVaricap pair (well at vctrl)      │            │
           ├──── zt_buffer (self-biased) ── ck_p ─────►│ zt_prescaler ÷8 ── ck_div8
           └──── zt_buffer (self-biased) ── ck_n       │            │
                                                       │            ▼
@@ -22,59 +24,62 @@ zambra-tank is a self-calibrating 2.5 GHz LC oscillator for the clock unit of an
 
 ## Results
 
-Figures from the clean-clone CI run of 26 December 2026 at commit 7067c1c (`signoff run signoff/zambra_tank.toml`), worst over tt, ss_hot, ss_cold and ff_cold and, where the row asks, over full and 70% spiral Q. The column "view" says what was simulated. "Extracted core" means zt_osc as drawn and extracted (layout/zt_osc.py, then layout/extract.py), with the regulator, buffers, prescaler and kit drivers as transistors on their schematics and the spirals from the Greenhouse model; signoff's own table calls these rows "met on the schematic" because those other blocks are schematics. "Model" means model/oscillator.py on block runs of the same netlists at the same corner. Every row of the specification that gates is met, and its stretch row on phase noise now reads missed with every term counted. The run ends SIGNOFF OPEN, because spur_margin, a row of the project's own, is missed and stands in signoff/pending. The row bias_vdd_rejection_fast_hot_low was added after that run, from the crossing runs of zt_bias. The clean-clone run at commit 1582e11 read it at 0.171% against 0.1%, gave every other figure unchanged, and ends SIGNOFF OPEN with both rows pending.
+Figures from the clean-clone CI run of 26 December 2026 at commit 8d75dae (`signoff run signoff/zambra_tank.toml`, empty HOME), worst over tt, ss_hot, ss_cold and ff_cold and, where the row asks, over full and 70% spiral Q. The column "view" says what was simulated. "Extracted core" means zt_osc as drawn and extracted (layout/zt_osc.py, then layout/extract.py), with zt_bias, the regulator, buffers, prescaler and kit drivers as transistors on their schematics and the spirals from the Greenhouse model; signoff's own table calls these rows "met on the schematic" because those other blocks are schematics. "Model" means model/oscillator.py on block runs of the same netlists at the same corner. Every row of the specification that gates is met, and the run ends SIGNOFF PASS. The stretch row on phase noise with every term counted is missed at tt and ss_hot.
 
 | row | limit | worst figure | where | view | state |
 | --- | --- | --- | --- | --- | --- |
-| function_tt (calibrated frequency error, tt) | at most 4% | 0.68% (code 6, 2.5170 GHz) | tt | extracted core, other blocks on their schematics | met |
-| calibrated_frequency | at most 4% | 1.14% (code 7, 2.4716 GHz) | ss_hot, full Q | extracted core, other blocks on their schematics | met |
-| band_low (code 15, vctrl 0.2 V) | at most 2.30 GHz | 2.239 GHz | ff_cold, 70% Q | extracted core, other blocks on their schematics | met |
-| band_high (code 0, vctrl 1.0 V) | at least 2.70 GHz | 2.771 GHz | ff_cold, full Q | extracted core, other blocks on their schematics | met |
-| band_overlap | at least 0 | 25.7 MHz | ss_hot, full Q | extracted core, other blocks on their schematics | met |
-| band_overlap_mismatch | at least 0 | 29.5 MHz | tt, 8 mismatch samples | extracted core, other blocks on their schematics | met |
-| swing | at least 0.4 V peak | 0.466 V (code 15) | ss_hot, 70% Q | extracted core, other blocks on their schematics | met |
-| startup | at most 100 ns | 8.7 ns | ss_hot, 70% Q | extracted core, other blocks on their schematics | met |
-| buffer_startup | at most 100 ns | 6.5 ns | ss_hot, 70% Q | extracted core, other blocks on their schematics | met |
-| supply_shift (1.08 to 1.32 V at the searched code) | at most 1 MHz | 0.33 MHz | tt, 70% Q | extracted core, other blocks on their schematics | met |
-| spur (10 mV, 1 MHz on vdd, pushing taken at 1 MHz) | at most -26 dBc | -27.1 dBc | ss_cold | model | met |
-| supply_current | at most 10 mA | 2.62 mA | tt | extracted core, other blocks on their schematics | met |
-| regulator_stability | at least 45 deg | 56.5 deg | ff_cold | regulator with the extracted core as load | met |
-| model_agreement | at most 1% | 0.56% (2.5240 against 2.5100 GHz, code 6) | ss_hot | model against extracted core | met |
-| phase_noise (stretch), at 1 MHz, every term | at most -112 dBc/Hz | -97.0 dBc/Hz (estimate from .noise) | ss_cold | model | missed, gates nothing |
+| function_tt (calibrated frequency error, tt) | at most 4% | 0.50% (code 6, 2.5126 GHz) | tt | extracted core, other blocks on their schematics | met |
+| calibrated_frequency | at most 4% | 1.28% (code 7, 2.4679 GHz) | ss_hot, 70% Q | extracted core, other blocks on their schematics | met |
+| band_low (code 15, vctrl 0.2 V) | at most 2.30 GHz | 2.245 GHz | ff_cold, 70% Q | extracted core, other blocks on their schematics | met |
+| band_high (code 0, vctrl 1.0 V) | at least 2.70 GHz | 2.781 GHz | ff_cold, full Q | extracted core, other blocks on their schematics | met |
+| band_overlap | at least 0 | 13.4 MHz | ss_cold, full Q | extracted core, other blocks on their schematics | met |
+| band_overlap_mismatch | at least 0 | 32.6 MHz | tt, 8 mismatch samples | extracted core, other blocks on their schematics | met |
+| swing | at least 0.4 V peak | 0.498 V (code 15) | ss_hot, 70% Q | extracted core, other blocks on their schematics | met |
+| startup | at most 100 ns | 8.3 ns | ss_hot, 70% Q | extracted core, other blocks on their schematics | met |
+| buffer_startup | at most 100 ns | 6.0 ns | ss_hot, 70% Q | extracted core, other blocks on their schematics | met |
+| supply_shift (1.08 to 1.32 V at the searched code) | at most 1 MHz | 0.52 MHz | ff_cold, 70% Q | extracted core, other blocks on their schematics | met |
+| spur (10 mV, 1 MHz on vdd, pushing taken at 1 MHz) | at most -26 dBc | -42.3 dBc | ff_cold | model | met |
+| supply_current | at most 10 mA | 3.63 mA | tt | extracted core, other blocks on their schematics | met |
+| regulator_stability | at least 45 deg | 52.9 deg | ff_cold | regulator with the extracted core as load | met |
+| model_agreement | at most 1% | 0.57% | ss_hot | model against extracted core | met |
+| phase_noise (stretch), at 1 MHz, every term | at most -112 dBc/Hz | -110.5 dBc/Hz (estimate from .noise) | ss_hot | model | missed at tt and ss_hot, gates nothing |
 | search_bench | no failed case | 0 of 37 | | Icarus, model's corner tables | met |
 | reset_test | no unknown output | 0 of 2781 samples | | Icarus | met |
 | flow_violations | none | 0 | | stock OpenROAD flow | met |
 | flow_slack_slow, flow_slack_fast | at least 0 ns | 0.218 ns, 0.117 ns | slow, fast library, 5% derate | stock OpenROAD flow | met |
 
-The logic's own current, from one power report of the flow with the typical library at ref_clk and a 312.5 MHz ck_div8, is 0.58 mA at 1.2 V, beside the 2.62 mA of the transistors above. The calibration resolves one count of the 32-cycle window (1.56% of 2.5 GHz) and one band step (about 1.5%), so a held code can sit up to one step either side of 2.5 GHz. The model gives code 6 for one phase of the window and code 7 for the other at every corner, and the transistor runs held 6 or 7.
+The logic's own current, from one power report of the flow with the typical library at ref_clk and a 312.5 MHz ck_div8, is 0.58 mA at 1.2 V, beside the 3.63 mA of the transistors above. The transistors draw about 1 mA more than before zt_osc took iref: zt_bias takes about 0.24 mA from vdd, and the copy of four times iref that charges the tail filter runs on in operation (about 0.4 mA), so that its open switch leaks nothing onto the filter. The calibration resolves one count of the 32-cycle window (1.56% of 2.5 GHz) and one band step (about 1.5%), so a held code can sit up to one step either side of 2.5 GHz. The transistor runs held 6 or 7.
 
 Rows of the project's own, from the same run:
 
 | row | limit | worst figure | where | view |
 | --- | --- | --- | --- | --- |
-| stress_drain_source (pair, tail, steering and bank devices) | at most 1.5 V | 1.491 V | ff_cold, full Q | extracted core, other blocks on their schematics |
-| stress_gate | at most 1.65 V | 1.563 V | ff_cold, full Q | extracted core, other blocks on their schematics |
+| stress_drain_source (pair, tail, steering and bank devices) | at most 1.5 V | 1.475 V | ff_cold, full Q | extracted core, other blocks on their schematics |
+| stress_gate | at most 1.65 V | 1.567 V | ff_cold, full Q | extracted core, other blocks on their schematics |
 | buffer_supply_capacitance (tank side, 1.08 against 1.32 V) | at most 0.23 fF | 0.115 fF | ff_cold | schematic |
 | varactor_tuning (span over vctrl 0.2 to 1.0 V) | at least 1.75 bank units | 1.90 | ss_hot | extracted core |
-| regulator_settling (en to 1% of vreg) | at most 150 ns | 87.1 ns | ss_hot | regulator with the extracted core as load |
-| regulator_level_mismatch (vreg against 17/12 of vref) | within 25 mV | 4.6 mV | tt, 8 mismatch samples | regulator with the extracted core as load |
+| regulator_settling (en to 1% of vreg) | at most 150 ns | 118.3 ns | ss_hot | regulator with the extracted core as load |
+| regulator_level_mismatch (vreg against 17/12 of vref) | within 25 mV | 3.4 mV | tt, 8 mismatch samples | regulator with the extracted core as load |
 | prescaler_range, prescaler_range_low (divide by 8 at 3.3 and 1.5 GHz) | exact | exact | every corner, 8 mismatch samples, and ff at 1.08 V and 85 C | schematic |
-| bias_phase_margin (zt_bias loop, loaded by the tail's reference device) | at least 60 deg | 65.4 deg | ff_cold | schematic |
-| bias_vdd_rejection (iref for 100 mV on vdd, worse of DC and 1 MHz) | at most 0.1% | 0.077% | ss_cold | schematic |
-| bias_vreg_rejection (iref for 100 mV on vreg, worse of DC and 1 MHz) | at most 0.25% | 0.234% | ss_hot | schematic |
-| bias_vdd_rejection_fast_hot_low (as bias_vdd_rejection, ff at 1.08 V and 85 C) | at most 0.1% | 0.171%, missed, pending | ff, 1.08 V, 85 C | schematic |
-| spur_margin (as spur) | at most -36 dBc | -27.1 dBc, missed, pending | ss_cold | model |
-| pushing_1mhz (stretch, K_reg at 1 MHz) | at most 30 MHz/V | 399.4 MHz/V, missed | ss_cold | model bench, extracted core |
-| tail_pushing_1mhz (stretch, K_I) | at most 40 MHz/mA | 76.9 MHz/mA, missed | ss_cold | model bench, extracted core |
-| supply_pushing_1mhz (stretch, K_dir at 1 MHz) | at most 3 MHz/V | 0.75 MHz/V | ss_cold | model bench, extracted core |
-| tail_fm_noise (stretch, K_I times the tail's noise at 1 MHz) | at most 1.5 Hz/sqrt(Hz) | 13.9 Hz/sqrt(Hz), missed | tt | model estimate from .noise |
-| phase_noise_tt (stretch, every term) | at most -118 dBc/Hz | -97.4 dBc/Hz, missed | tt | model estimate from .noise |
+| tail_gate_at_core (tail gate against the reference unit as en_core rises) | at most 1% | 0.90% | ff_cold | extracted core, other blocks on their schematics |
+| tail_vreg_response (tail current per volt of vreg at 1 MHz through the tail's bias, tank nodes held) | at most 0.25 mA/V | 0.074 mA/V | ff_cold | extracted core, zt_bias on its schematic |
+| bias_phase_margin (zt_bias loop, loaded by the tail's reference device) | at least 60 deg | 66.0 deg | ff_cold | schematic |
+| bias_vdd_rejection (iref for 100 mV on vdd, worse of DC and 1 MHz) | at most 0.1% | 0.071% | ss_hot | schematic |
+| bias_vreg_rejection (iref for 100 mV on vreg, worse of DC and 1 MHz) | at most 0.25% | 0 (vreg is not connected) | every corner | schematic |
+| bias_vdd_rejection_fast_hot_low (as bias_vdd_rejection, ff at 1.08 V and 85 C) | at most 0.1% | 0.065% | ff, 1.08 V, 85 C | schematic |
+| spur_margin (as spur) | at most -36 dBc | -42.3 dBc | ff_cold | model |
+| spur_ss_cold (as spur, ss_cold alone, the steering fault's row) | at most -26 dBc | -42.7 dBc | ss_cold | model |
+| pushing_1mhz (stretch, K_reg at 1 MHz) | at most 30 MHz/V | 50.8 MHz/V, missed | ff_cold | model bench, extracted core |
+| tail_pushing_1mhz (stretch, K_I) | at most 40 MHz/mA | 74.4 MHz/mA, missed | ss_cold | model bench, extracted core |
+| supply_pushing_1mhz (stretch, K_dir at 1 MHz) | at most 3 MHz/V | 0.84 MHz/V | ff_cold | model bench, extracted core |
+| tail_fm_noise (stretch, K_I times the tail's noise at 1 MHz) | at most 1.5 Hz/sqrt(Hz) | 1.97 Hz/sqrt(Hz), missed | tt | model estimate from .noise |
+| phase_noise_tt (stretch, every term) | at most -118 dBc/Hz | -111.2 dBc/Hz, missed | tt | model estimate from .noise |
 
 The drawn core alone, from `signoff run signoff/zt_osc.toml` in the same CI run, which ends SIGNOFF PASS:
 
 | item | limit | figure |
 | --- | --- | --- |
-| core_swing (codes 0 and 15, with the spiral models and vreg at 0.85 V behind 2 Ohm and its decoupling) | at least 0.4 V peak | 0.494 V at ss_hot, 70% Q |
+| core_swing (codes 0 and 15, with the spiral models, zt_bias and vreg at 0.85 V behind 2 Ohm and its decoupling) | at least 0.4 V peak | 0.484 V at ss_hot, 70% Q |
 | drc (the kit's main and maximal KLayout decks) | no error | none |
 | lvs (the kit's KLayout deck, because of the SVaricap) | match | match, 69 transistors |
 | pex (own extraction against Magic's capacitance) | at least half | passed |
@@ -82,11 +87,11 @@ The drawn core alone, from `signoff run signoff/zt_osc.toml` in the same CI run,
 
 The extraction step prints the wiring capacitance on the tank nodes: 171.1 fF on outp (73.0 fF to vss, 41.5 fF to outn, 14.2 fF to the varactor gate) and 177.7 fF on outn. Two 4 um trim capacitors (about 100 fF per side) centre the bands on it.
 
-Five planted faults are caught in the same runs: the spiral model's mutual-inductance sign (pytest), a feed-forward slip in the regulator (regulator_stability), the steering switch's gate wired to the vdd-level en_core in the schematic and the layout (spur: -14.9 dBc at ss_cold and -17.0 dBc at ss_hot, K_dir at 1 MHz 29.3 and 21.9 MHz/V), the search keeping a bit at 63 edges (search_bench), and a misplaced via in zt_osc's layout (lvs).
+Six planted faults are caught in the same runs: the spiral model's mutual-inductance sign (pytest), a feed-forward slip in the regulator (regulator_stability, 7.6 deg at ff_cold), the steering switch's gate wired to the vdd-level en_core in the schematic and the layout (spur_ss_cold: -18.0 dBc at ss_cold), the tail filter's capacitor returned to vreg in the schematic and the layout (tail_vreg_response: 0.39 to 0.69 mA/V against 0.25), the search keeping a bit at 63 edges (search_bench), and a misplaced via in zt_osc's layout (lvs).
 
-The frequency follows the amplitude, and the amplitude follows vreg and the tail current. At 1 MHz the pushing on vreg is 259.6 to 399.4 MHz/V (1.13 to 1.17 times the static figure), the tail pushing 53.2 to 76.9 MHz/mA and the direct pushing from vdd 0.10 to 0.75 MHz/V, so the spur row rests on the regulator's 31 to 38 dB of rejection at 1 MHz and keeps 1.1 dB at ss_cold. The tail's current noise (170 to 227 pA/sqrt(Hz)) and vreg's noise (34 to 51 nV/sqrt(Hz)) at 1 MHz set the phase noise near -97 to -99 dBc/Hz, where the carrier's own noise gives -114.5 to -119.5. zt_bias, the reference that takes the tail off vreg, is built and meets its rows, but zt_osc does not use it yet. The parts of that step that are not built, and the rows that wait for them, stand in signoff/pending with their figures.
+The frequency follows the amplitude, and the amplitude follows vreg and the tail current. The tail's reference now comes from zt_bias through a 500 kOhm, 40 pF filter, and the steering gate and the bank's switch drive run from a quiet node filtered from vreg (70 kOhm, 30 pF), so at 1 MHz the pushing on vreg is 39.3 to 50.8 MHz/V, against 259.6 to 399.4 before, and what is left reaches the tank through the centre taps. The tail pushing is 55.0 to 74.4 MHz/mA and the direct pushing from vdd 0.16 to 0.84 MHz/V, so the spur reads -42.3 to -44.7 dBc and the project's spur_margin row (-36 dBc) is met. The tail's current noise at 1 MHz fell from 170 to 227 to 24 to 31 pA/sqrt(Hz), and the phase noise with every term counted from about -97 to -110.5 to -112.5 dBc/Hz, where the carrier's own noise gives -112.6 to -115.8 and the vreg and tail terms -116.9 to -118.8 each (model estimates). The pair's own capacitance, K_I's largest share, is not cut, and the stretch rows that wait for it stand in signoff/pending with their figures.
 
-At ff_cold with full Q, device mismatch takes the drain-source stress above 1.5 V in four of eight fixed-seed samples, up to 1.520 V (`make mismatch-stress`, outside CI, doc/crossings.rst), where the nominal run reads 1.491 V. The amplitude window is narrow at both ends, and an amplitude loop or a tail that tracks the corner is the fix. This case stands in signoff/pending too. The wiring resistance of the tank paths is not extracted (capacitance only); doc/design_review.rst gives an estimate.
+At ff_cold with full Q, device mismatch takes the drain-source stress above 1.5 V in four of eight fixed-seed samples, up to 1.546 V (`make mismatch-stress`, outside CI, doc/crossings.rst), where the nominal run reads 1.475 V. The amplitude window is narrow at both ends, and an amplitude loop or a tail that tracks the corner is the fix. This case stands in signoff/pending too. The wiring resistance of the tank paths is not extracted (capacitance only); doc/design_review.rst gives an estimate.
 
 ## Use
 
@@ -109,7 +114,7 @@ The kit must be installed under `$PDK_ROOT` (ihp-sg13g2), with ngspice 45, Icaru
 
 | path | contents |
 | --- | --- |
-| ip/ | one hand-written SPICE subcircuit a block, the generated spiral netlist and the top level; ip/zt_osc.spice holds the drawn core (pair, tail, filter, bank and varactor) as one flat cell; ip/zt_bias.spice holds the tail's reference current from vref, which the top level does not place yet |
+| ip/ | one hand-written SPICE subcircuit a block, the generated spiral netlist and the top level; ip/zt_osc.spice holds the drawn core (pair, tail, filter, bank and varactor) as one flat cell; ip/zt_bias.spice holds the tail's reference current from vref, which the top level places between vref and zt_osc |
 | layout/ | layout/zt_osc.py draws zt_osc from three regions (core.py, bank.py and its own varactor region) with one drawing helper (drawing.py); extract.py turns klayout-pex's netlist into the one the benches simulate; plot.py draws the layout plot |
 | rtl/ | the search logic in SystemVerilog |
 | model/ | spiral.py, the Greenhouse spiral model, which writes ip/zt_spiral.spice; oscillator.py, the system model; bench.py, its command bench; tables.py, which copies the model's frequency tables |
@@ -121,44 +126,46 @@ The kit must be installed under `$PDK_ROOT` (ihp-sg13g2), with ngspice 45, Icaru
 
 ## Benches
 
-Every deck bench is a plain ngspice deck in benches/, run by signoff at each corner it names (tt at 1.20 V and 27 C, ss_hot at 1.08 V and 85 C, ss_cold at 1.08 V and -40 C, ff_cold at 1.32 V and -40 C) and, where a row asks, with the spirals' losses raised to 70% Q. The model, logic and flow benches are command benches. The times below come from the clean-clone CI run of 26 December 2026 at commit 7067c1c, in which eight single-threaded runs shared eight cores: a deck's time is ngspice's elapsed time from its log, which is close to its CPU time there, and the model bench's is the sum of its runs' CPU time.
+Every deck bench is a plain ngspice deck in benches/, run by signoff at each corner it names (tt at 1.20 V and 27 C, ss_hot at 1.08 V and 85 C, ss_cold at 1.08 V and -40 C, ff_cold at 1.32 V and -40 C) and, where a row asks, with the spirals' losses raised to 70% Q. The model, logic and flow benches are command benches. The times below come from the clean-clone CI run of 26 December 2026 at commit 8d75dae, in which single-threaded runs shared eight cores, at times nine or ten of them at once: a deck's time is ngspice's elapsed time from its log, which is close to its CPU time there, and the model bench's is the sum of its runs' CPU time.
 
 | bench | what it runs | prints | runs | time at tt | CPU in all |
 | --- | --- | --- | --- | --- | --- |
-| calibrate | whole circuit from en, search logic in Icarus through d_cosim, vctrl 0.6 V, 1.40 us, the first 235 ns under the error control | cal_error_pct, code, done_ns, freq_ghz | 8 | 527 s | 59.2 min |
-| bands | regulator, spirals, zt_osc and both buffers, code stepped 0 to 15 every 8 ns at vctrl 0.2 and 1.0 V | band_low_ghz, band_high_ghz, overlap_mhz | 16 | 112 s | 29.5 min |
-| swing | whole circuit from a settled regulator, code 0 then 15 from 80 ns, 200 ns | swing_vpk, vds_max_v, vg_max_v | 8 | 77 s | 9.7 min |
-| startup | whole circuit from a settled regulator, en_core at 5 ns with a 50 uV differential kick, 110 ns at each of codes 0 and 15 | startup_ns, buffer_ready_ns | 8 | 125 s | 16.9 min |
-| supply | whole circuit, a four-trial search at the corner's supply (the run stops after each trial to set the next code), then the held code at 1.08 V for 100 ns and 1.14 to 1.32 V in 70 ns steps, each level read over 70 cycles | code, shift_mhz | 8 | 187 s | 23.7 min |
-| power | whole circuit, the same search, then the mean supply current over 20 ns | code, idd_ma | 1 | 59 s | 1.0 min |
-| regulator | regulator with the oscillator as its load: loop gain by double injection with the tail in the dummy branch and in the pair, rejection, settling from en, settled level | phase_margin_deg, settle_ns, vreg_v, vreg_error_mv, psrr_1mhz_db, line_reg_db | 12 | 28 s | 5.5 min |
-| tank | zt_osc with the core held off, small-signal | c_side_code0_ff, c_side_code15_ff, varactor_span_ff, tuning_units | 4 | 3 s | 12 s |
-| bias | zt_bias loaded by the tail's reference device: iref, loop gain by double injection, iref's change for 100 mV on vdd and on vreg at DC and 1 MHz, its noise at 1 MHz with vref through 10 kOhm, settling from en | iref_ua, phase_margin_deg, vdd_shift_pct, vreg_shift_pct, noise_1mhz_pa_rthz, settle_ns | 4 | 4 s | 18 s |
-| buffer | one buffer from a 2.5 GHz sine through 500 Ohm at 1.08 and 1.32 V | cin_108_ff, cin_132_ff, cin_shift_ff, rin_kohm | 4 | 13 s | 0.9 min |
-| prescaler | the divider from kit inverters at 1.5, 2.5 and 3.3 GHz | div_ok_1g5, div_ok_2g5, div_ok_3g3, stage1_delay_*_ps | 13 | 34 s | 7.5 min |
-| model | model/bench.py: 12 block runs (regulator with its rejection and noise, tank AC, driven core, static pushing on vreg, 1.36 us with a 1 MHz ripple on vreg and a 2 MHz current at the common source, 1.36 us with a 1 MHz ripple on vdd, phase-sampled noise, tail noise, the transistor run), then the model | spur_dbc, phase_noise_dbc_hz and its terms, agreement_pct, the responses at 1 MHz and the model's parameters | 4 | 576 s of ngspice (177 s and 325 s for the two ripple runs) | 38.4 min |
+| calibrate | whole circuit from en, search logic in Icarus through d_cosim, vctrl 0.6 V, 1.40 us, the first 235 ns under the error control, KLU | cal_error_pct, code, done_ns, freq_ghz, tail_gate_error_pct | 8 | 525 s | 72.6 min |
+| bands | regulator, zt_bias, spirals, zt_osc and both buffers, code stepped 0 to 15 every 8 ns at vctrl 0.2 and 1.0 V | band_low_ghz, band_high_ghz, overlap_mhz | 16 | 101 s | 28.1 min |
+| swing | whole circuit from a settled regulator, code 0 then 15 from 80 ns, 200 ns | swing_vpk, vds_max_v, vg_max_v | 8 | 102 s | 12.8 min |
+| startup | whole circuit from a settled regulator, en_core at 5 ns with a 50 uV differential kick, 110 ns at each of codes 0 and 15, KLU | startup_ns, buffer_ready_ns | 8 | 113 s | 14.0 min |
+| supply | whole circuit, a four-trial search at the corner's supply (the run stops after each trial to set the next code), then the held code at 1.08 V for 100 ns and 1.14 to 1.32 V in 70 ns steps, each level read over 70 cycles, KLU | code, shift_mhz | 8 | 195 s | 28.1 min |
+| power | whole circuit, the same search, then the mean supply current over 20 ns | code, idd_ma | 1 | 112 s | 1.9 min |
+| regulator | regulator with the oscillator as its load: loop gain by double injection with the tail in the dummy branch and in the pair, rejection, settling from en, settled level | phase_margin_deg, settle_ns, vreg_v, vreg_error_mv, psrr_1mhz_db, line_reg_db | 12 | 18 s | 4.2 min |
+| tank | zt_osc with the core held off, small-signal | c_side_code0_ff, c_side_code15_ff, varactor_span_ff, tuning_units | 4 | 2 s | 7 s |
+| tail | zt_osc with zt_bias, core on, tank nodes held at 0.85 V by a quiet source, AC at 1 MHz on vreg | tail_ma, tail_response_ma_v | 4 | about 1 s | a few seconds |
+| bias | zt_bias loaded by the tail's reference device: iref, loop gain by double injection, iref's change for 100 mV on vdd and on vreg at DC and 1 MHz, its noise at 1 MHz with vref through 10 kOhm, settling from en | iref_ua, phase_margin_deg, vdd_shift_pct, vreg_shift_pct, noise_1mhz_pa_rthz, settle_ns | 4 | 2 s | 11 s |
+| buffer | one buffer from a 2.5 GHz sine through 500 Ohm at 1.08 and 1.32 V | cin_108_ff, cin_132_ff, cin_shift_ff, rin_kohm | 4 | 19 s | 1.5 min |
+| prescaler | the divider from kit inverters at 1.5, 2.5 and 3.3 GHz | div_ok_1g5, div_ok_2g5, div_ok_3g3, stage1_delay_*_ps | 13 | 26 s | 5.3 min |
+| model | model/bench.py: 12 block runs (regulator with its rejection and noise, tank AC, driven core, static pushing on vreg, 1.36 us with a 1 MHz ripple on vreg and a 2 MHz current at the common source, 1.36 us with a 1 MHz ripple on vdd beside the others, phase-sampled noise, tail noise, the transistor run), then the model | spur_dbc, phase_noise_dbc_hz and its terms, agreement_pct, the responses at 1 MHz and the model's parameters | 4 | 876 s of ngspice (282 s and 478 s for the two ripple runs) | 58.6 min |
 | logic | benches/logic/run.py: 37 search cases and the reset test in Icarus | search_failures, reset_unknown_outputs | 1 | about 2 s | about 2 s |
 | flow | flow/run.py: the stock flow to the final layout on two threads, the timing read back at each corner, one power report | route_violations, slack_slow_ns, slack_fast_ns, logic_current_ua | 1 | about 90 s (a hand run timed by /usr/bin/time) | about 1.5 min |
-| osc (signoff/zt_osc.toml) | zt_osc alone with the spirals, vreg at 0.85 V behind 2 Ohm and its decoupling, code 0 then 15 | swing_vpk | 8 | 46 s | 6.1 min |
+| osc (signoff/zt_osc.toml) | zt_osc alone with the spirals and zt_bias, vreg at 0.85 V behind 2 Ohm and its decoupling, code 0 then 15 | swing_vpk | 8 | 63 s | 9.7 min |
 
 The faults rerun their rows in a patched copy of the project, and the checks of the drawn core run the kit's decks:
 
 | item | what it runs | time |
 | --- | --- | --- |
-| fault steering_gate_vdd | `make layout` (layout and extraction) and the model bench at four corners, two at a time | about 1 minute to build, about 18 minutes of wall time for the model at four corners (36.5 CPU minutes) |
+| fault steering_gate_vdd | `make layout` (layout and extraction) and the model bench at ss_cold, for the row spur_ss_cold | about 1 minute to build, 961 s of ngspice for the model, about 9 minutes of wall time with its vdd run beside the others |
+| fault tail_filter_vreg | `make layout` and the tail bench at four corners | about 1 minute |
 | fault regulator_feedforward | the regulator bench at four corners | 19 s |
 | fault search_threshold | the logic bench | 2 s |
 | fault spiral_sign | pytest of the spiral model | 2 s |
 | fault layout_vreg_via (signoff/zt_osc.toml) | `make gds` and LVS | 14 s |
 | drc, lvs, pex of zt_osc | the kit's KLayout decks, Magic's capacitance for the pex comparison | 59 s (LVS 50 s) |
 
-The whole of .ci/run on a clean clone with an empty HOME, timed by /usr/bin/time, took 216 CPU minutes and 46 minutes 45 seconds on eight cores at commit 7067c1c, against the 200 CPU minutes and 30 minutes that CI may use, so the budget stands in signoff/pending. Two later clean-clone runs gave the same figures: at commit bf692a5, which changed only documents, in 220 CPU minutes and 48 minutes 39 seconds, and at commit 1582e11, which added the fast_hot_low row of zt_bias, in 227 CPU minutes and 49 minutes 47 seconds. The earlier runs of 26 December took 189 and 205 CPU minutes (29:51 and 32:20) on the same host. The model bench grew from about 2 to about 9.6 CPU minutes a corner with its two 1.36 us runs at the ripple's frequency, and the steering fault reruns it at four corners, two at a time, which alone takes about 18 minutes of wall time after the main run. The calibration gave back about 18 CPU minutes, because its first 235 ns now run under ngspice's error control: its eight runs took 411 to 527 s each, all inside the 10 CPU minutes allowed for one ngspice run, where the tt run took 671 and 744 s before. A host a third slower would take the tt run to about 700 s and the whole CI to about 290 CPU minutes. On a 2-core machine even this host's 216 CPU minutes come to 108 minutes of CPU a core, close to CI's 120 minutes, so the next cut of CPU is the vdd ripple run (325 s a corner), which the steering fault also reruns.
+The whole of .ci/run on a clean clone with an empty HOME, timed by /usr/bin/time, took 255 CPU minutes and 45 minutes 22 seconds on eight cores at commit 8d75dae, against the 200 CPU minutes and 30 minutes that CI may use, so the budget stands in signoff/pending. signoff's spec group took 1816 s and its faults group 712 s. The run before this step's circuit changes, at commit 1582e11, took 227 CPU minutes and 49 minutes 47 seconds. The steering fault now reruns the model bench at one corner instead of four, about 27 CPU minutes less, and KLU took 6 to 19% off the calibration, start-up and supply decks, but every whole-circuit run now carries zt_bias (21 transistors and 13 poly resistors) and a larger core, so the calibration grew from 59 to 73 CPU minutes and the model bench from 9.6 to 14.6 CPU minutes a corner. The eight calibration runs took 516 to 567 s each, inside the 10 CPU minutes allowed for one ngspice run, and the steering fault's model run 961 s of CPU in two ngspice runs. A machine of two cores, the workplace's usual size, would need about 128 minutes for 255 CPU minutes, past CI's 120.
 
 The calibration schedule is set by the search logic: en passes a two-stage synchroniser, en_reg rises one reference cycle later, en_core 32 cycles after that, and each of the four bits takes 4 cycles to settle, 32 to count and 3 to read, so done rises 1.342 us after en in every calibration run.
 
 ## Model
 
-model/oscillator.py is a describing-function model of the oscillator, written with numpy, scipy and scikit-rf. model/bench.py is the command bench `model`: at each corner it writes its block decks around signoff's corner header and cell netlist (zt_osc as extracted), runs them one after another on one thread, and prints the model's figures. No parameter comes from the transistor run that the model is compared with, and no figure of an earlier run is typed in.
+model/oscillator.py is a describing-function model of the oscillator, written with numpy, scipy and scikit-rf. model/bench.py is the command bench `model`: at each corner it writes its block decks around signoff's corner header and cell netlist (zt_osc as extracted), runs them one after another on one thread each, with the vdd ripple run, the longest, beside the others, and prints the model's figures. No parameter comes from the transistor run that the model is compared with, and no figure of an earlier run is typed in.
 
 | part | what the model does | block runs at the corner |
 | --- | --- | --- |
@@ -191,7 +198,7 @@ After synthesis only bit 6 of the count bus reaches count_read, because the rule
 
 ## Simulation notes
 
-The whole-circuit decks use trapezoidal integration at reltol 1e-3 with a 10 ps step ceiling, and the calibration deck sets xtrtol to 7 because ngspice otherwise lowers trtol to 1 for the whole circuit once an XSPICE device is present. On a 300 ns profile these settings read the frequency within 0.03% of gear integration at reltol 1e-4 with a 4 ps ceiling, in half the CPU time. The calibration deck runs its first 235 ns, before en_core, with ngspice's nostepsizelimit set, so the error control picks the steps, then stops, unsets it and resumes at the 10 ps ceiling. It fails if en_core rises before 235 ns. On a 350 ns profile at tt and ss_cold this moved the frequency by 0.0014% and the swing by 0.2 mV, and a whole calibration at tt held the same code with 14 to 17% less CPU.
+The whole-circuit decks use trapezoidal integration at reltol 1e-3 with a 10 ps step ceiling, and the calibration deck sets xtrtol to 7 because ngspice otherwise lowers trtol to 1 for the whole circuit once an XSPICE device is present. On a 300 ns profile these settings read the frequency within 0.03% of gear integration at reltol 1e-4 with a 4 ps ceiling, in half the CPU time. The calibration deck runs its first 235 ns, before en_core, with ngspice's nostepsizelimit set, so the error control picks the steps, then stops, unsets it and resumes at the 10 ps ceiling. It fails if en_core rises before 235 ns. The calibration, start-up and supply decks use the KLU solver. Run at the four corners against the default solver, every figure they print agreed (codes exactly, frequencies within 0.003%), and they took 6 to 19% less CPU. The swing deck keeps the default, because its stress peaks moved by up to 4.5 mV, and the bands deck, because it ran slower. On a 350 ns profile at tt and ss_cold this moved the frequency by 0.0014% and the swing by 0.2 mV, and a whole calibration at tt held the same code with 14 to 17% less CPU.
 
 The kit's SVaricap contains a well-to-substrate diode whose junction potential (0.1 V) ngspice's default temperature update takes below zero above about 52 C, and its capacitance is then NaN. Every deck that holds the tank sets tlevc to 1 on that diode model with altermod, so the diode keeps its potential and scales its capacitance by the model's own cta. Nothing changes at 27 C.
 
@@ -205,6 +212,6 @@ Magic cannot extract the SVaricap, so zt_osc signs off on its own netlist. `make
 
 The specification asks for an own script that measures the latch-up rule LU.b and the wide-metal spacing rules. No such script is written, because the project writes no check that signoff makes, and signoff's drc runs the kit's main KLayout deck, which holds both. The drc log of zt_osc shows the rules LU.b, M1.e, M1.f, M2.e, M2.f, M3.e, M3.f, M4.e, M4.f, M5.e, M5.f, TM1.b, TM2.b and TM2.bR executed, with no violation.
 
-zt_bias is built with its bench, but zt_osc does not take its current yet. The tail reference is still a resistor from vreg behind a 5 kOhm, 1 pF filter, so the pushing on vreg and the tail's noise are those of the design before zt_bias. The low-noise tail filter with its charge path, the larger tail device, the redrawn core and the planted slip of the filter capacitor returned to vreg wait for that change. The amplitude-to-frequency conversion is split by part (the design review, paths from amplitude to frequency), but no cut is in the design. All of these stand in signoff/pending.
+The amplitude-to-frequency conversion through the pair's own capacitance (K_I) is split by part in the design review, but not cut, because the cut that was tried raised the pair's stress at ff_cold. K_I, the stretch rows that wait for it and the stress under mismatch stand in signoff/pending.
 
 An amplitude loop, which would widen the amplitude window and mend the drain-source stress under mismatch at ff_cold, is not built. Neither are a calibration status output, forced-code and re-calibration modes, the layout of the regulator, buffers, prescaler and logic, and the divide-by-2 quadrature stage, which is later work.
