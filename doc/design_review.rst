@@ -225,7 +225,7 @@ Cases R1 to R10 are the findings of the design review of the plan, worked out on
    * - N5
      - The 1 MHz runs and their rerun by the spur fault take CI past its CPU budget.
      - serious
-     - One 1 MHz run was timed first: 174.6 s at a 10 ps ceiling, 344 s at 5 ps (0.02% apart) and 97.9 s at 20 ps (3.7% high), so the runs keep 10 ps. The tail's current rides at 2 MHz in the vreg run and is fitted jointly, which read K_reg within 0.6% and K_I within 1% of separate 1 MHz runs at every corner. K_dir's run leaves out the prescaler, its reset inverter and the ck_div8 wire, which reach the tank only through the buffer's load. It read within 2.2% of the whole top level at every corner (0.101 against 0.101 MHz/V at tt, where both sit near the measurement's floor of 0.07 MHz/V) for 307 to 324 s of CPU against 427 to 433 s. The calibration's time before en_core runs under error control (F5). The vdd run now goes beside the model bench's other runs, each with its own rusage, so a corner's bench takes about the vdd run's time, and the calibration, start-up and supply decks use KLU after a comparison with the default solver gave the same figures at the four corners.
+     - One 1 MHz run was timed first: 174.6 s at a 10 ps ceiling, 344 s at 5 ps (0.02% apart) and 97.9 s at 20 ps (3.7% high), so the runs keep 10 ps. The tail's current rides at 2 MHz in the vreg run and is fitted jointly, which read K_reg within 0.6% and K_I within 1% of separate 1 MHz runs at every corner. K_dir's run leaves out the prescaler, its reset inverter and the ck_div8 wire, which reach the tank only through the buffer's load. It read within 2.2% of the whole top level at every corner (0.101 against 0.101 MHz/V at tt, where both sit near the measurement's floor of 0.07 MHz/V) for 307 to 324 s of CPU against 427 to 433 s. The calibration's time before en_core runs under error control (F5). The vdd run now goes beside the model bench's other runs, each with its own rusage, so a corner's bench takes about the vdd run's time, and the calibration, start-up and supply decks use KLU after a comparison with the default solver gave the same figures at the four corners. The model bench's core transients take iref from an ideal source at zt_bias's operating-point current, since zt_bias has no path from vreg, and use KLU. At the four corners every figure of the bench agreed within 0.09% with the run before that change, for 2 to 9% less CPU.
      - README CPU table; ci_budget in signoff/pending
    * - X2
      - At fast_hot_low (ff, 1.08 V, 85 C) zt_bias's iref moves 0.171% for 100 mV on vdd, against 0.1%, because the master's cascode keeps only 0.14 to 0.22 V above the 0.6 V sense node.

@@ -136,6 +136,7 @@ class Bench:
     def __init__(self, corner):
         self.corner = corner
         self.cpu = {}
+        self.iref = None
 
     # decks
 
@@ -148,6 +149,7 @@ class Bench:
         lines += ["", f".param q_ratio={self.corner.q_ratio:g}"]
         if transient:
             lines.append(".option method=trap reltol=1e-3")
+            lines.append(".option klu")
         return lines
 
     def controls(self, code, core_on, control=MID_CONTROL, enable="en", core_step=None):
@@ -206,6 +208,16 @@ class Bench:
                              + "; ".join(bad[:3]))
         return log
 
+    def reference_lines(self):
+        """iref as an ideal source at zt_bias's operating-point current.
+
+        zt_bias has no path from vreg, and these runs hold vdd still, so in the core's
+        transients its current alone matters, and the source saves a quarter of the devices.
+        """
+        if self.iref is None:
+            raise ModelError("iref is not known before the regulator's run")
+        return [f"ireference 0 iref dc {self.iref:.6g}"]
+
     def path(self, name):
         return self.corner.directory / name
 
@@ -226,14 +238,16 @@ class Bench:
             "xspiral_p vreg outp 0 zt_spiral",
             "xspiral_n vreg outn 0 zt_spiral",
             "xosc vreg outp outn band0 band1 band2 band3 vctrl en en_core iref 0 zt_osc",
-            *bias_lines(self.corner.vdd, supply="vdd"),
+            *bias_lines(self.corner.vdd, supply="vdd", output="iref_meter"),
+            "vbias_meter iref_meter iref 0",
             "",
         ]
         lines += self.control_block([
             "op",
             "rusage",
             "let vreg_level = v(vreg)",
-            "print vreg_level",
+            "let iref_current = i(vbias_meter)",
+            "print vreg_level iref_current",
             "ac lin 1 1e6 1e6",
             "rusage",
             "let rejection_real = real(v(vreg))",
@@ -246,7 +260,10 @@ class Bench:
             "wrdata vreg_noise.txt onoise_spectrum",
         ] if noise else []))
         log = self.run(f"regulator_code{code}", lines)
-        values = printed(log, ["vreg_level", "rejection_real", "rejection_imag"])
+        values = printed(log, ["vreg_level", "iref_current", "rejection_real", "rejection_imag"])
+        if not 10e-6 < values["iref_current"] < 1e-3:
+            raise ModelError(f"regulator_code{code}: iref of {values['iref_current']:.4g} A")
+        self.iref = values["iref_current"]
         rejection = complex(values["rejection_real"], values["rejection_imag"])
         if noise:
             return values["vreg_level"], rejection, read_noise(self.path("vreg_noise.txt"))
@@ -344,7 +361,7 @@ class Bench:
             "vsense_p drive_p outp 0",
             "vsense_n drive_n outn 0",
             "xosc vreg outp outn band0 band1 band2 band3 vctrl en en_core iref 0 zt_osc",
-            *bias_lines(self.corner.vdd),
+            *self.reference_lines(),
             "",
         ]
         name = f"core_code{code}"
@@ -446,7 +463,7 @@ class Bench:
             "xspiral_p vreg outp 0 zt_spiral",
             "xspiral_n vreg outn 0 zt_spiral",
             "xosc vreg outp outn band0 band1 band2 band3 vctrl en en_core iref 0 zt_osc",
-            *bias_lines(self.corner.vdd),
+            *self.reference_lines(),
             "",
             "* core on just after the operating point, then a kick near the settled swing",
             f"ikick outp outn {KICK}",
@@ -520,7 +537,7 @@ class Bench:
             "xspiral_p vreg outp 0 zt_spiral",
             "xspiral_n vreg outn 0 zt_spiral",
             "xosc vreg outp outn band0 band1 band2 band3 vctrl en en_core iref 0 zt_osc",
-            *bias_lines(self.corner.vdd),
+            *self.reference_lines(),
             "",
             "* core on from the operating point, then a kick near the settled swing",
             f"ikick outp outn {KICK}",
@@ -589,7 +606,7 @@ class Bench:
         return frequency, swing
 
 
-def bias_lines(vdd, supply=None):
+def bias_lines(vdd, supply=None, output="iref"):
     """zt_bias feeding zt_osc's iref from vref through its 10 kOhm, as the top level does.
 
     A deck without a vdd of its own gives zt_bias a quiet supply, so that its runs on vreg
@@ -602,7 +619,7 @@ def bias_lines(vdd, supply=None):
     return lines + [
         f"vbias_reference bias_reference_pin 0 {REFERENCE_VOLTAGE:g}",
         "rbias_reference bias_reference_pin bias_reference 10k",
-        f"xbias {supply} vreg bias_reference en iref 0 zt_bias",
+        f"xbias {supply} vreg bias_reference en {output} 0 zt_bias",
     ]
 
 

@@ -427,3 +427,18 @@ def test_run_keeps_notes_out_of_the_printed_lines(tmp_path, monkeypatch):
     runner = stand_in_ngspice(tmp_path, monkeypatch, script)
     log = runner.run("deck", ["title", ".end"])
     assert bench.printed(log, ["noise_phase6"])["noise_phase6"] == pytest.approx(2.08e-11)
+
+
+def test_reference_waits_for_the_regulator_run(tmp_path):
+    corner = bench.Corner("tt", tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice",
+                          1.2, 27.0, 1.0, tmp_path)
+    runner = bench.Bench(corner)
+    with pytest.raises(osc.ModelError, match="iref"):
+        runner.reference_lines()
+    runner.iref = 96.1e-6
+    assert runner.reference_lines() == ["ireference 0 iref dc 9.61e-05"]
+
+
+def test_bias_output_can_be_metered():
+    lines = bench.bias_lines(1.2, supply="vdd", output="iref_meter")
+    assert lines[-1] == "xbias vdd vreg bias_reference en iref_meter 0 zt_bias"

@@ -178,7 +178,7 @@ model/oscillator.py is a describing-function model of the oscillator, written wi
 | phase noise (estimate) | Leeson, with R_p and Q from the tank at the held code, the swing above, and a noise factor from the core's noise current, plus S_f / (2 f_m^2) for vreg's noise through K_reg and the tail's noise through K_I | .op and .noise of zt_osc at 16 phases of the driven cycle, weighted by sin squared of the phase and averaged, less the cell's own noise in the tank's bias state; .noise of the tail current (zt_osc with both tank nodes held at vreg, core on) and of vreg (the regulator loaded by the spirals and zt_osc, vref through its 10 kOhm) over 1 to 100 MHz |
 | agreement | the model's frequency at its held code against the transistors | the whole circuit (regulator, spirals, extracted zt_osc, buffers, prescaler, kit drivers) with that code forced, vctrl 0.6 V, read over 20 cycles from 40 ns after en_core |
 
-The phase noise is an estimate. ngspice has no periodic noise analysis and its devices make no noise in a transient, so the noise factor comes from .noise at frozen phases of the cycle, and the baseband terms from .noise of the tail current and of vreg turned into frequency by the responses at the ripple's frequency. The responses are taken at 1 and 2 MHz and applied at every offset. The bench's vdd carries no noise. Flicker noise is not modelled, so the curve starts at 1 MHz. The poly resistors' thermal noise was checked on a one-resistor deck of rhigh and of rppd, which gave 4kTR. The K_dir run starts with the tail in the dummy branch and turns the core on at 0.1 ns, because the circuit with vreg held has no operating point with the core on at ss_cold. The run still settles after the fit starts, which reads as 3.6 kHz of 1 MHz component with no ripple at all, so vdd carries 50 mV and the floor lies near 0.07 MHz/V. At tt K_dir reads 0.10 MHz/V, so there it is a bound. The K_dir run leaves out the prescaler, its reset inverter and the ck_div8 wire, which reach the tank only through the buffer's load. In hand runs at the four corners this read within 2.2% of the whole top level for two thirds of the CPU. The tail's response rides at 2 MHz in the vreg run, where it read within 1% of a separate 1 MHz run at every corner, and both tones are fitted together. A 10 ps step ceiling read K_reg within 0.02% of 5 ps, while 20 ps read it 3.7% high.
+The phase noise is an estimate. ngspice has no periodic noise analysis and its devices make no noise in a transient, so the noise factor comes from .noise at frozen phases of the cycle, and the baseband terms from .noise of the tail current and of vreg turned into frequency by the responses at the ripple's frequency. The responses are taken at 1 and 2 MHz and applied at every offset. The bench's vdd carries no noise. Flicker noise is not modelled, so the curve starts at 1 MHz. The poly resistors' thermal noise was checked on a one-resistor deck of rhigh and of rppd, which gave 4kTR. The K_dir run starts with the tail in the dummy branch and turns the core on at 0.1 ns, because the circuit with vreg held has no operating point with the core on at ss_cold. The run still settles after the fit starts, which reads as 3.6 kHz of 1 MHz component with no ripple at all, so vdd carries 50 mV and the floor lies near 0.07 MHz/V. At tt K_dir reads 0.10 MHz/V, so there it is a bound. The K_dir run leaves out the prescaler, its reset inverter and the ck_div8 wire, which reach the tank only through the buffer's load. In hand runs at the four corners this read within 2.2% of the whole top level for two thirds of the CPU. The tail's response rides at 2 MHz in the vreg run, where it read within 1% of a separate 1 MHz run at every corner, and both tones are fitted together. zt_bias has no path from vreg, so in the core's transients (driven, static pushing, the vreg ripple run) an ideal source at its operating-point current, read in the regulator's run, stands in for it, and the transient decks use KLU. Run at the four corners against zt_bias and the default solver, every figure of the bench agreed within 0.09% and the bench took 2 to 9% less CPU (the vreg ripple run 17 to 19% less). A 10 ps step ceiling read K_reg within 0.02% of 5 ps, while 20 ps read it 3.7% high.
 
 The bench also writes the model's frequency per code at vctrl 0.6 V. `make periods` runs it at the four corners and copies the tables to tests/cases/periods_<corner>.txt, where the logic bench reads them. Each table names the command and the date of the run that made it.
 
