@@ -220,7 +220,7 @@ Cases R1 to R10 are the findings of the design review of the plan, worked out on
    * - N4
      - A filter capacitor large enough for the noise budget cannot be charged by iref alone within the bias phase, so the core would start short of its tail current.
      - serious
-     - A copy of four times iref into four reference units holds a node at the reference's level, and a switch joins it to the 40 pF filter until en_core. The switch sits at 0.3 to 0.37 V, so its gate comes from an inverter of en_core supplied from en, 1.2 V in the bias phase. The copy runs on in operation, so the open switch sees no voltage and leaks nothing through the 500 kOhm. The calibration bench prints the tail gate's error at en_core, 0.32 to 0.90% against 1% on the extracted core, and the bias phase stays at 32 cycles (F5).
+     - A copy of four times iref into four reference units holds a node at the reference's level, and a switch joins it to the 40 pF filter until en_core. The switch sits at 0.3 to 0.37 V, so its gate comes from an inverter of en_core supplied from en, 1.2 V in the bias phase. The copy runs on in operation, so the open switch sees no voltage and leaks nothing through the 500 kOhm. The calibration bench prints the tail gate's error at en_core, 0.39 to 0.90% against 1% on the extracted core, and the bias phase stays at 32 cycles (F5).
      - calibration bench (tail_gate_error_pct) and row tail_gate_at_core
    * - N5
      - The 1 MHz runs and their rerun by the spur fault take CI past its CPU budget.
@@ -235,7 +235,7 @@ Cases R1 to R10 are the findings of the design review of the plan, worked out on
    * - G1
      - zt_bias's noise is its mirror's. The master of the 1:8 mirror gave 69% of the 18.6 pA/sqrt(Hz) at 1 MHz, because the loop holds the sense current and the copy repeats the master's own noise eight times over, so the tail would see about 300 pA/sqrt(Hz) before any filter.
      - serious
-     - The mirror is 1:1, so the sense branch carries all of iref, and 1.07 kOhm degeneration resistors replace most of the devices' noise. zt_bias delivers 5.4 to 6.5 pA/sqrt(Hz). The tail filter (500 kOhm, 40 pF) then leaves its own resistor's noise, and the tail's current noise at 1 MHz reads 24.3 to 31.4 pA/sqrt(Hz), against 170 to 227 before.
+     - The mirror is 1:1, so the sense branch carries all of iref, and 1.07 kOhm degeneration resistors replace most of the devices' noise. zt_bias delivers 5.3 to 6.5 pA/sqrt(Hz). The tail filter (500 kOhm, 40 pF) then leaves its own resistor's noise, and the tail's current noise at 1 MHz reads 24.3 to 31.4 pA/sqrt(Hz), against 170 to 227 before.
      - bias bench (noise_1mhz_pa_rthz); model bench (tail_noise_pa_rthz); stretch row tail_fm_noise
    * - G2
      - The runs behind F1 read K_reg at 1 MHz 10 to 20% high. Longer runs fitted over four one-period windows agree with the model bench within 1.3%.

@@ -26,7 +26,7 @@ xdrive_n drive bias vss vss sg13_lv_nmos w=2u l=0.13u ng=1   $ same
 * enable inverters on vreg, 1.2 V inputs leave their pmos off
 xen_p en_b en vreg vreg sg13_lv_pmos w=0.5u l=0.13u ng=1       $ logic only
 xen_n en_b en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1         $ logic only
-xcore_p core_b en_core vreg vreg sg13_lv_pmos w=2u l=0.13u ng=1   $ drives the dummy gate, the steering inverter and the charge switch
+xcore_p core_b en_core vreg vreg sg13_lv_pmos w=2u l=0.13u ng=1   $ drives the dummy gate and the steering inverter
 xcore_n core_b en_core vss vss sg13_lv_nmos w=1u l=0.13u ng=1     $ same
 
 * reference, one unit of the tail, fed by zt_bias

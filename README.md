@@ -24,7 +24,7 @@ zambra-tank is a self-calibrating 2.5 GHz LC oscillator for the clock unit of an
 
 ## Results
 
-Figures from the clean-clone CI run of 26 December 2026 at commit 8d75dae (`signoff run signoff/zambra_tank.toml`, empty HOME), worst over tt, ss_hot, ss_cold and ff_cold and, where the row asks, over full and 70% spiral Q. The column "view" says what was simulated. "Extracted core" means zt_osc as drawn and extracted (layout/zt_osc.py, then layout/extract.py), with zt_bias, the regulator, buffers, prescaler and kit drivers as transistors on their schematics and the spirals from the Greenhouse model; signoff's own table calls these rows "met on the schematic" because those other blocks are schematics. "Model" means model/oscillator.py on block runs of the same netlists at the same corner. Every row of the specification that gates is met, and the run ends SIGNOFF PASS. The stretch row on phase noise with every term counted is missed at tt and ss_hot.
+Figures from the clean-clone CI run of 26 December 2026 at commit 8d75dae (`signoff run signoff/zambra_tank.toml`, empty HOME), worst over tt, ss_hot, ss_cold and ff_cold and, where the row asks, over full and 70% spiral Q. The column "view" says what was simulated. "Extracted core" means zt_osc as drawn and extracted (layout/zt_osc.py, then layout/extract.py), with zt_bias, the regulator, buffers, prescaler and kit drivers as transistors on their schematics and the spirals from the Greenhouse model; signoff's own table calls these rows "met on the schematic" because those other blocks are schematics. "Model" means model/oscillator.py on block runs of the same netlists at the same corner. Every row of the specification that gates is met, and the run ends SIGNOFF PASS. The clean-clone run at commit 053a28b, which only moved the model bench's core runs to an ideal iref and KLU, gave the same figures, the model's within 0.01 dB and 0.002%, and also ended SIGNOFF PASS. The stretch row on phase noise with every term counted is missed at tt and ss_hot.
 
 | row | limit | worst figure | where | view | state |
 | --- | --- | --- | --- | --- | --- |
@@ -126,32 +126,32 @@ The kit must be installed under `$PDK_ROOT` (ihp-sg13g2), with ngspice 45, Icaru
 
 ## Benches
 
-Every deck bench is a plain ngspice deck in benches/, run by signoff at each corner it names (tt at 1.20 V and 27 C, ss_hot at 1.08 V and 85 C, ss_cold at 1.08 V and -40 C, ff_cold at 1.32 V and -40 C) and, where a row asks, with the spirals' losses raised to 70% Q. The model, logic and flow benches are command benches. The times below come from the clean-clone CI run of 26 December 2026 at commit 8d75dae, in which single-threaded runs shared eight cores, at times nine or ten of them at once: a deck's time is ngspice's elapsed time from its log, which is close to its CPU time there, and the model bench's is the sum of its runs' CPU time.
+Every deck bench is a plain ngspice deck in benches/, run by signoff at each corner it names (tt at 1.20 V and 27 C, ss_hot at 1.08 V and 85 C, ss_cold at 1.08 V and -40 C, ff_cold at 1.32 V and -40 C) and, where a row asks, with the spirals' losses raised to 70% Q. The model, logic and flow benches are command benches. The times below come from the clean-clone CI run of 26 December 2026 at commit 053a28b, in which single-threaded runs shared eight cores, at times nine or ten of them at once: a deck's time is ngspice's elapsed time from its log, which is close to its CPU time there, and the model bench's is the sum of its runs' CPU time.
 
 | bench | what it runs | prints | runs | time at tt | CPU in all |
 | --- | --- | --- | --- | --- | --- |
-| calibrate | whole circuit from en, search logic in Icarus through d_cosim, vctrl 0.6 V, 1.40 us, the first 235 ns under the error control, KLU | cal_error_pct, code, done_ns, freq_ghz, tail_gate_error_pct | 8 | 525 s | 72.6 min |
-| bands | regulator, zt_bias, spirals, zt_osc and both buffers, code stepped 0 to 15 every 8 ns at vctrl 0.2 and 1.0 V | band_low_ghz, band_high_ghz, overlap_mhz | 16 | 101 s | 28.1 min |
-| swing | whole circuit from a settled regulator, code 0 then 15 from 80 ns, 200 ns | swing_vpk, vds_max_v, vg_max_v | 8 | 102 s | 12.8 min |
-| startup | whole circuit from a settled regulator, en_core at 5 ns with a 50 uV differential kick, 110 ns at each of codes 0 and 15, KLU | startup_ns, buffer_ready_ns | 8 | 113 s | 14.0 min |
-| supply | whole circuit, a four-trial search at the corner's supply (the run stops after each trial to set the next code), then the held code at 1.08 V for 100 ns and 1.14 to 1.32 V in 70 ns steps, each level read over 70 cycles, KLU | code, shift_mhz | 8 | 195 s | 28.1 min |
+| calibrate | whole circuit from en, search logic in Icarus through d_cosim, vctrl 0.6 V, 1.40 us, the first 235 ns under the error control, KLU | cal_error_pct, code, done_ns, freq_ghz, tail_gate_error_pct | 8 | 626 s | 83.8 min |
+| bands | regulator, zt_bias, spirals, zt_osc and both buffers, code stepped 0 to 15 every 8 ns at vctrl 0.2 and 1.0 V | band_low_ghz, band_high_ghz, overlap_mhz | 16 | 117 s | 31.4 min |
+| swing | whole circuit from a settled regulator, code 0 then 15 from 80 ns, 200 ns | swing_vpk, vds_max_v, vg_max_v | 8 | 112 s | 13.3 min |
+| startup | whole circuit from a settled regulator, en_core at 5 ns with a 50 uV differential kick, 110 ns at each of codes 0 and 15, KLU | startup_ns, buffer_ready_ns | 8 | 116 s | 14.4 min |
+| supply | whole circuit, a four-trial search at the corner's supply (the run stops after each trial to set the next code), then the held code at 1.08 V for 100 ns and 1.14 to 1.32 V in 70 ns steps, each level read over 70 cycles, KLU | code, shift_mhz | 8 | 248 s | 32.7 min |
 | power | whole circuit, the same search, then the mean supply current over 20 ns | code, idd_ma | 1 | 112 s | 1.9 min |
-| regulator | regulator with the oscillator as its load: loop gain by double injection with the tail in the dummy branch and in the pair, rejection, settling from en, settled level | phase_margin_deg, settle_ns, vreg_v, vreg_error_mv, psrr_1mhz_db, line_reg_db | 12 | 18 s | 4.2 min |
+| regulator | regulator with the oscillator as its load: loop gain by double injection with the tail in the dummy branch and in the pair, rejection, settling from en, settled level | phase_margin_deg, settle_ns, vreg_v, vreg_error_mv, psrr_1mhz_db, line_reg_db | 12 | 18 s | 3.6 min |
 | tank | zt_osc with the core held off, small-signal | c_side_code0_ff, c_side_code15_ff, varactor_span_ff, tuning_units | 4 | 2 s | 7 s |
 | tail | zt_osc with zt_bias, core on, tank nodes held at 0.85 V by a quiet source, AC at 1 MHz on vreg | tail_ma, tail_response_ma_v | 4 | about 1 s | a few seconds |
 | bias | zt_bias loaded by the tail's reference device: iref, loop gain by double injection, iref's change for 100 mV on vdd and on vreg at DC and 1 MHz, its noise at 1 MHz with vref through 10 kOhm, settling from en | iref_ua, phase_margin_deg, vdd_shift_pct, vreg_shift_pct, noise_1mhz_pa_rthz, settle_ns | 4 | 2 s | 11 s |
-| buffer | one buffer from a 2.5 GHz sine through 500 Ohm at 1.08 and 1.32 V | cin_108_ff, cin_132_ff, cin_shift_ff, rin_kohm | 4 | 19 s | 1.5 min |
-| prescaler | the divider from kit inverters at 1.5, 2.5 and 3.3 GHz | div_ok_1g5, div_ok_2g5, div_ok_3g3, stage1_delay_*_ps | 13 | 26 s | 5.3 min |
-| model | model/bench.py: 12 block runs (regulator with its rejection and noise, tank AC, driven core, static pushing on vreg, 1.36 us with a 1 MHz ripple on vreg and a 2 MHz current at the common source, 1.36 us with a 1 MHz ripple on vdd beside the others, phase-sampled noise, tail noise, the transistor run), then the model | spur_dbc, phase_noise_dbc_hz and its terms, agreement_pct, the responses at 1 MHz and the model's parameters | 4 | 876 s of ngspice (282 s and 478 s for the two ripple runs) | 58.6 min |
+| buffer | one buffer from a 2.5 GHz sine through 500 Ohm at 1.08 and 1.32 V | cin_108_ff, cin_132_ff, cin_shift_ff, rin_kohm | 4 | 25 s | 1.8 min |
+| prescaler | the divider from kit inverters at 1.5, 2.5 and 3.3 GHz | div_ok_1g5, div_ok_2g5, div_ok_3g3, stage1_delay_*_ps | 13 | 25 s | 5.3 min |
+| model | model/bench.py: 12 block runs (regulator with its rejection and noise, tank AC, driven core, static pushing on vreg, 1.36 us with a 1 MHz ripple on vreg and a 2 MHz current at the common source, 1.36 us with a 1 MHz ripple on vdd beside the others, phase-sampled noise, tail noise, the transistor run), then the model | spur_dbc, phase_noise_dbc_hz and its terms, agreement_pct, the responses at 1 MHz and the model's parameters | 4 | 811 s of ngspice (218 s and 480 s for the two ripple runs) | 54.0 min |
 | logic | benches/logic/run.py: 37 search cases and the reset test in Icarus | search_failures, reset_unknown_outputs | 1 | about 2 s | about 2 s |
 | flow | flow/run.py: the stock flow to the final layout on two threads, the timing read back at each corner, one power report | route_violations, slack_slow_ns, slack_fast_ns, logic_current_ua | 1 | about 90 s (a hand run timed by /usr/bin/time) | about 1.5 min |
-| osc (signoff/zt_osc.toml) | zt_osc alone with the spirals and zt_bias, vreg at 0.85 V behind 2 Ohm and its decoupling, code 0 then 15 | swing_vpk | 8 | 63 s | 9.7 min |
+| osc (signoff/zt_osc.toml) | zt_osc alone with the spirals and zt_bias, vreg at 0.85 V behind 2 Ohm and its decoupling, code 0 then 15 | swing_vpk | 8 | 73 s | 9.6 min |
 
 The faults rerun their rows in a patched copy of the project, and the checks of the drawn core run the kit's decks:
 
 | item | what it runs | time |
 | --- | --- | --- |
-| fault steering_gate_vdd | `make layout` (layout and extraction) and the model bench at ss_cold, for the row spur_ss_cold | about 1 minute to build, 961 s of ngspice for the model, about 9 minutes of wall time with its vdd run beside the others |
+| fault steering_gate_vdd | `make layout` (layout and extraction) and the model bench at ss_cold, for the row spur_ss_cold | about 1 minute to build, 850 s of ngspice for the model, about 9 minutes of wall time with its vdd run beside the others |
 | fault tail_filter_vreg | `make layout` and the tail bench at four corners | about 1 minute |
 | fault regulator_feedforward | the regulator bench at four corners | 19 s |
 | fault search_threshold | the logic bench | 2 s |
@@ -159,7 +159,7 @@ The faults rerun their rows in a patched copy of the project, and the checks of 
 | fault layout_vreg_via (signoff/zt_osc.toml) | `make gds` and LVS | 14 s |
 | drc, lvs, pex of zt_osc | the kit's KLayout decks, Magic's capacitance for the pex comparison | 59 s (LVS 50 s) |
 
-The whole of .ci/run on a clean clone with an empty HOME, timed by /usr/bin/time, took 255 CPU minutes and 45 minutes 22 seconds on eight cores at commit 8d75dae, against the 200 CPU minutes and 30 minutes that CI may use, so the budget stands in signoff/pending. signoff's spec group took 1816 s and its faults group 712 s. The run before this step's circuit changes, at commit 1582e11, took 227 CPU minutes and 49 minutes 47 seconds. The steering fault now reruns the model bench at one corner instead of four, about 27 CPU minutes less, and KLU took 6 to 19% off the calibration, start-up and supply decks, but every whole-circuit run now carries zt_bias (21 transistors and 13 poly resistors) and a larger core, so the calibration grew from 59 to 73 CPU minutes and the model bench from 9.6 to 14.6 CPU minutes a corner. The eight calibration runs took 516 to 567 s each, inside the 10 CPU minutes allowed for one ngspice run, and the steering fault's model run 961 s of CPU in two ngspice runs. A machine of two cores, the workplace's usual size, would need about 128 minutes for 255 CPU minutes, past CI's 120.
+The whole of .ci/run on a clean clone with an empty HOME, timed by /usr/bin/time, took 271 CPU minutes and 48 minutes 15 seconds on eight cores at commit 053a28b, against the 200 CPU minutes and 30 minutes that CI may use, so the budget stands in signoff/pending. signoff's spec group took 1986 s and its faults group 694 s. The run at commit 8d75dae, the same design with the model bench's core runs still on zt_bias and the default solver, took 255 CPU minutes and 45:22 on the same host, with every deck 5 to 15% faster than in the later run, so the host's speed varies by about that much. The run before this step's circuit changes, at commit 1582e11, took 227 CPU minutes and 49:47. The steering fault now reruns the model bench at one corner instead of four, about 27 CPU minutes less, and KLU took 6 to 19% off the calibration, start-up and supply decks and the model bench's core transients, but every whole-circuit run now carries zt_bias (21 transistors and 13 poly resistors) and a larger core, so the calibration grew from 59 to 73 to 84 CPU minutes and the model bench from 9.6 to 13.5 CPU minutes a corner. The eight calibration runs took 516 to 567 s each at 8d75dae and 581 to 663 s at 053a28b, so seven of the later eight passed the 10 CPU minutes allowed for one ngspice run. A machine of two cores, the workplace's usual size, would need about 135 minutes for 271 CPU minutes, past CI's 120.
 
 The calibration schedule is set by the search logic: en passes a two-stage synchroniser, en_reg rises one reference cycle later, en_core 32 cycles after that, and each of the four bits takes 4 cycles to settle, 32 to count and 3 to read, so done rises 1.342 us after en in every calibration run.
 
