@@ -12,7 +12,7 @@ zambra-tank start-up from the core enable, regulator settled
 .param q_ratio=1
 .csparam q_ratio_used={q_ratio}
 .option method=trap reltol=1e-3
-* klu read every figure of this deck as the default solver did at the four corners, for 10 to 19% less cpu
+* klu read every figure of this deck as the default solver did at the four corners, for 16 to 22% less cpu
 .option klu
 
 vsupply vdd_pin 0 {vdd}

@@ -159,7 +159,7 @@ The faults rerun their rows in a patched copy of the project, and the checks of 
 | fault layout_vreg_via (signoff/zt_osc.toml) | `make gds` and LVS | 14 s |
 | drc, lvs, pex of zt_osc | the kit's KLayout decks, Magic's capacitance for the pex comparison | 59 s (LVS 50 s) |
 
-The whole of .ci/run on a clean clone with an empty HOME, timed by /usr/bin/time, took 271 CPU minutes and 48 minutes 15 seconds on eight cores at commit 053a28b, against the 200 CPU minutes and 30 minutes that CI may use, so the budget stands in signoff/pending. signoff's spec group took 1986 s and its faults group 694 s. The run at commit 8d75dae, the same design with the model bench's core runs still on zt_bias and the default solver, took 255 CPU minutes and 45:22 on the same host, with every deck 5 to 15% faster than in the later run, so the host's speed varies by about that much. The run before this step's circuit changes, at commit 1582e11, took 227 CPU minutes and 49:47. The steering fault now reruns the model bench at one corner instead of four, about 27 CPU minutes less, and KLU took 6 to 19% off the calibration, start-up and supply decks and the model bench's core transients, but every whole-circuit run now carries zt_bias (21 transistors and 13 poly resistors) and a larger core, so the calibration grew from 59 to 73 to 84 CPU minutes and the model bench from 9.6 to 13.5 CPU minutes a corner. The eight calibration runs took 516 to 567 s each at 8d75dae and 581 to 663 s at 053a28b, so seven of the later eight passed the 10 CPU minutes allowed for one ngspice run. A machine of two cores, the workplace's usual size, would need about 135 minutes for 271 CPU minutes, past CI's 120.
+The whole of .ci/run on a clean clone with an empty HOME, timed by /usr/bin/time, took 271 CPU minutes and 48 minutes 15 seconds on eight cores at commit 053a28b, against the 200 CPU minutes and 30 minutes that CI may use, so the budget stands in signoff/pending. signoff's spec group took 1986 s and its faults group 694 s. The run at commit 8d75dae, the same design with the model bench's core runs still on zt_bias and the default solver, took 255 CPU minutes and 45:22 on the same host, with every deck 5 to 15% faster than in the later run, so the host's speed varies by about that much. The run before this step's circuit changes, at commit 1582e11, took 227 CPU minutes and 49:47. The steering fault now reruns the model bench at one corner instead of four, about 27 CPU minutes less, and KLU took 1 to 22% off the calibration, start-up and supply decks and the model bench's core transients, but every whole-circuit run now carries zt_bias (21 transistors and 13 poly resistors) and a larger core, so the calibration grew from 59 to 73 to 84 CPU minutes and the model bench from 9.6 to 13.5 CPU minutes a corner. The eight calibration runs took 516 to 567 s each at 8d75dae and 581 to 663 s at 053a28b, so seven of the later eight passed the 10 CPU minutes allowed for one ngspice run. A machine of two cores, the workplace's usual size, would need about 135 minutes for 271 CPU minutes, past CI's 120.
 
 The calibration schedule is set by the search logic: en passes a two-stage synchroniser, en_reg rises one reference cycle later, en_core 32 cycles after that, and each of the four bits takes 4 cycles to settle, 32 to count and 3 to read, so done rises 1.342 us after en in every calibration run.
 
@@ -198,7 +198,7 @@ After synthesis only bit 6 of the count bus reaches count_read, because the rule
 
 ## Simulation notes
 
-The whole-circuit decks use trapezoidal integration at reltol 1e-3 with a 10 ps step ceiling, and the calibration deck sets xtrtol to 7 because ngspice otherwise lowers trtol to 1 for the whole circuit once an XSPICE device is present. On a 300 ns profile these settings read the frequency within 0.03% of gear integration at reltol 1e-4 with a 4 ps ceiling, in half the CPU time. The calibration deck runs its first 235 ns, before en_core, with ngspice's nostepsizelimit set, so the error control picks the steps, then stops, unsets it and resumes at the 10 ps ceiling. It fails if en_core rises before 235 ns. The calibration, start-up and supply decks use the KLU solver. Run at the four corners against the default solver, every figure they print agreed (codes exactly, frequencies within 0.003%), and they took 6 to 19% less CPU. The swing deck keeps the default, because its stress peaks moved by up to 4.5 mV, and the bands deck, because it ran slower. On a 350 ns profile at tt and ss_cold this moved the frequency by 0.0014% and the swing by 0.2 mV, and a whole calibration at tt held the same code with 14 to 17% less CPU.
+The whole-circuit decks use trapezoidal integration at reltol 1e-3 with a 10 ps step ceiling, and the calibration deck sets xtrtol to 7 because ngspice otherwise lowers trtol to 1 for the whole circuit once an XSPICE device is present. On a 300 ns profile these settings read the frequency within 0.03% of gear integration at reltol 1e-4 with a 4 ps ceiling, in half the CPU time. The calibration deck runs its first 235 ns, before en_core, with ngspice's nostepsizelimit set, so the error control picks the steps, then stops, unsets it and resumes at the 10 ps ceiling. It fails if en_core rises before 235 ns. The calibration, start-up and supply decks use the KLU solver. Run at the four corners against the default solver, every figure they print agreed (codes exactly, frequencies within 0.003%), and they took 1 to 22% less CPU. The swing deck keeps the default, because its stress peaks moved by up to 4.5 mV, and the bands deck, because it ran slower. On a 350 ns profile at tt and ss_cold this moved the frequency by 0.0014% and the swing by 0.2 mV, and a whole calibration at tt held the same code with 14 to 17% less CPU.
 
 The kit's SVaricap contains a well-to-substrate diode whose junction potential (0.1 V) ngspice's default temperature update takes below zero above about 52 C, and its capacitance is then NaN. Every deck that holds the tank sets tlevc to 1 on that diode model with altermod, so the diode keeps its potential and scales its capacitance by the model's own cta. Nothing changes at 27 C.
 
