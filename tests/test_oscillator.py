@@ -388,6 +388,11 @@ def test_common_source_node_is_found_only_inside_its_cell(tmp_path):
     assert not bench.has_node(path, "other", "source")
 
 
+def bench_at(folder):
+    corner = bench.Corner("tt", folder, folder / "header.spice", folder / "cells.spice",
+                          1.2, 27.0, 1.0, folder)
+    return bench.Bench(corner)
+
 
 def stand_in_ngspice(tmp_path, monkeypatch, script):
     folder = tmp_path / "bin"
@@ -396,9 +401,7 @@ def stand_in_ngspice(tmp_path, monkeypatch, script):
     program.write_text("#!/bin/sh\n" + script)
     program.chmod(0o755)
     monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
-    corner = bench.Corner("tt", tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice",
-                          1.2, 27.0, 1.0, tmp_path)
-    return bench.Bench(corner)
+    return bench_at(tmp_path)
 
 
 def test_run_keeps_the_log_and_its_own_cpu(tmp_path, monkeypatch):
@@ -430,9 +433,7 @@ def test_run_keeps_notes_out_of_the_printed_lines(tmp_path, monkeypatch):
 
 
 def test_reference_waits_for_the_regulator_run(tmp_path):
-    corner = bench.Corner("tt", tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice",
-                          1.2, 27.0, 1.0, tmp_path)
-    runner = bench.Bench(corner)
+    runner = bench_at(tmp_path)
     with pytest.raises(osc.ModelError, match="iref"):
         runner.reference_lines()
     runner.iref = 96.1e-6
